@@ -80,25 +80,25 @@ C {lab_pin.sym} 420 -1070 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 -1100 0 0 {name=l23 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 420 -1100 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {CM sink, W 12 L 1 lvt: low gm for noise and CM loop gain} 340 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -800 0 0 {name=R1P W=2 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -800 0 0 {name=R1P L=22.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l25 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 0 -770 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -800 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {DC sink 2.7 kohm: V(bb) 0.4 V at 0.15 mA, adds 0.1 to 0.16 to F} -60 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -800 0 0 {name=CCNP model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
+T {DC sink 2.7 kohm, kit width 2.85: V(bb) 0.4 V at 0.15 mA} -60 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -800 0 0 {name=CCNP model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 400 -830 0 1 {name=l28 sig_type=std_logic lab=g2np}
 C {lab_pin.sym} 400 -770 0 1 {name=l29 sig_type=std_logic lab=in_p}
-T {C_c 9 pF: 10x the M2N gate with its Miller part (0.85 pF)} 340 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -800 0 0 {name=CCPP model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+T {C_c 9.1 pF, 5 units of 30 x 30: 10x the M2N gate with its Miller part} 340 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -800 0 0 {name=CCPP model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
 C {lab_pin.sym} 800 -830 0 1 {name=l30 sig_type=std_logic lab=g2pp}
 C {lab_pin.sym} 800 -770 0 1 {name=l31 sig_type=std_logic lab=in_p}
-T {C_c 12.9 pF: 10x the M2P gate with its Miller part (1.3 pF)} 740 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=RGNP W=0.35 L=3584 model=res_high_po spiceprefix=X mult=1}
+T {C_c 12.7 pF, 7 units of 30 x 30: 10x the M2P gate with its Miller part} 740 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -500 0 0 {name=RGNP L=3584 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -530 0 1 {name=l32 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 400 -470 0 1 {name=l33 sig_type=std_logic lab=g2np}
 C {lab_pin.sym} 380 -500 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {R_g 3.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 36 us, bypassed at power-up} 340 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -500 0 0 {name=RGPP W=0.35 L=2624 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -500 0 0 {name=RGPP L=2624 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -530 0 1 {name=l35 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 800 -470 0 1 {name=l36 sig_type=std_logic lab=g2pp}
 C {lab_pin.sym} 780 -500 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -107,11 +107,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=CNP model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 0 -530 0 1 {name=l38 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 0 -470 0 1 {name=l39 sig_type=std_logic lab=nt_p}
 T {C_ntr 0.2 pF from out_n: loop gain peak 0.43 at ff_cold} -60 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RCP W=1 L=5.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -200 0 0 {name=RCP L=8.76 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l40 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 0 -170 0 1 {name=l41 sig_type=std_logic lab=cms}
 C {lab_pin.sym} -20 -200 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {CM sense 2.3 kohm: also sets r_out near 0.8 kohm} -60 -155 0 0 0.2 0.2 {}
+T {CM sense 2.3 kohm, kit width 1.41: also sets r_out near 0.8 kohm} -60 -155 0 0 0.2 0.2 {}
 T {half circuit n} 1200 -1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=M3N L=0.5 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,25 +173,25 @@ C {lab_pin.sym} 1620 -1070 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -1100 0 0 {name=l65 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1620 -1100 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {CM sink, W 12 L 1 lvt: low gm for noise and CM loop gain} 1540 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -800 0 0 {name=R1N W=2 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 -800 0 0 {name=R1N L=22.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -830 0 1 {name=l67 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1200 -770 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 -800 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {DC sink 2.7 kohm: V(bb) 0.4 V at 0.15 mA, adds 0.1 to 0.16 to F} 1140 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -800 0 0 {name=CCNN model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
+T {DC sink 2.7 kohm, kit width 2.85: V(bb) 0.4 V at 0.15 mA} 1140 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -800 0 0 {name=CCNN model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 1600 -830 0 1 {name=l70 sig_type=std_logic lab=g2nn}
 C {lab_pin.sym} 1600 -770 0 1 {name=l71 sig_type=std_logic lab=in_n}
-T {C_c 9 pF: 10x the M2N gate with its Miller part (0.85 pF)} 1540 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -800 0 0 {name=CCPN model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+T {C_c 9.1 pF, 5 units of 30 x 30: 10x the M2N gate with its Miller part} 1540 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -800 0 0 {name=CCPN model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
 C {lab_pin.sym} 2000 -830 0 1 {name=l72 sig_type=std_logic lab=g2pn}
 C {lab_pin.sym} 2000 -770 0 1 {name=l73 sig_type=std_logic lab=in_n}
-T {C_c 12.9 pF: 10x the M2P gate with its Miller part (1.3 pF)} 1940 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -500 0 0 {name=RGNN W=0.35 L=3584 model=res_high_po spiceprefix=X mult=1}
+T {C_c 12.7 pF, 7 units of 30 x 30: 10x the M2P gate with its Miller part} 1940 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -500 0 0 {name=RGNN L=3584 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l74 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 1600 -470 0 1 {name=l75 sig_type=std_logic lab=g2nn}
 C {lab_pin.sym} 1580 -500 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {R_g 3.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 36 us, bypassed at power-up} 1540 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -500 0 0 {name=RGPN W=0.35 L=2624 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -500 0 0 {name=RGPN L=2624 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -530 0 1 {name=l77 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 2000 -470 0 1 {name=l78 sig_type=std_logic lab=g2pn}
 C {lab_pin.sym} 1980 -500 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -200,11 +200,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -500 0 0 {name=CNN model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1200 -530 0 1 {name=l80 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1200 -470 0 1 {name=l81 sig_type=std_logic lab=nt_n}
 T {C_ntr 0.2 pF from out_p: loop gain peak 0.43 at ff_cold} 1140 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -200 0 0 {name=RCN W=1 L=5.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 -200 0 0 {name=RCN L=8.76 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -230 0 1 {name=l82 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1200 -170 0 1 {name=l83 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 1180 -200 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {CM sense 2.3 kohm: also sets r_out near 0.8 kohm} 1140 -155 0 0 0.2 0.2 {}
+T {CM sense 2.3 kohm, kit width 1.41: also sets r_out near 0.8 kohm} 1140 -155 0 0 0.2 0.2 {}
 T {CG gate replica and auxiliary gate bias} 2500 -1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -1400 0 0 {name=M1R L=0.25 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,16 +216,16 @@ C {lab_pin.sym} 2520 -1370 0 1 {name=l86 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 2480 -1400 0 0 {name=l87 sig_type=std_logic lab=bn_cg}
 C {lab_pin.sym} 2520 -1400 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {replica of M1, 2 of its 15 fingers: 20 uA sets I1 0.15 mA} 2440 -1355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 -1100 0 0 {name=R1R W=2 L=116 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 -1100 0 0 {name=R1R L=165.8 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -1130 0 1 {name=l89 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 2500 -1070 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -1100 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {replica sink 19 kohm, 7.5x R1} 2440 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2900 -1400 0 0 {name=RCG W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+T {replica sink 19 kohm, 7x R1 at the same width} 2440 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -1400 0 0 {name=RCG L=42.75 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 -1430 0 1 {name=l92 sig_type=std_logic lab=bn_cg}
 C {lab_pin.sym} 2900 -1370 0 1 {name=l93 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2880 -1400 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {CG gate filter 10 kohm} 2840 -1355 0 0 0.2 0.2 {}
+T {CG gate filter 10 kohm, kit width 1.41} 2840 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CCG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -1130 0 1 {name=l95 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2900 -1070 0 1 {name=l96 sig_type=std_logic lab=vss}
@@ -311,24 +311,24 @@ C {lab_pin.sym} 3820 -1370 0 1 {name=l126 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 3780 -1400 0 0 {name=l127 sig_type=std_logic lab=da}
 C {lab_pin.sym} 3820 -1400 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {mirror load, output side} 3740 -1355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CCMP model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CCMP model=cap_mim_m3_1 W=29 L=29 MF=6 spiceprefix=X}
 C {lab_pin.sym} 4200 -1130 0 1 {name=l129 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 4200 -1070 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {compensation 10 pF: 50 deg PM with NC off at ff_cold} 4140 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4200 -500 0 0 {name=RRA W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+T {compensation 10.2 pF, 6 units of 29 x 29: 50 deg PM with NC off at ff_cold} 4140 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4200 -500 0 0 {name=RRA L=169.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -530 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4200 -470 0 1 {name=l132 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4180 -500 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {reference divider 39 kohm} 4140 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 -500 0 0 {name=RRB W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+T {reference divider 39 kohm, kit width 1.41} 4140 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4600 -500 0 0 {name=RRB L=169.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 4600 -530 0 1 {name=l134 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4600 -470 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4580 -500 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {reference divider 39 kohm: vref = vdd/2} 4540 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -1100 0 0 {name=CREF model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -1100 0 0 {name=CREF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -1130 0 1 {name=l137 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4600 -1070 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {reference decoupling 2 pF} 4540 -1055 0 0 0.2 0.2 {}
+T {reference decoupling 1.8 pF, one 30 x 30 unit} 4540 -1055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MSNP L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
