@@ -63,8 +63,8 @@ rrf      rf_emf  rf      50
 .save v(rf) v(bbi_p) v(bbi_n)
 
 .control
-* One whole period of the 5 MHz grid after 100 ns of settling.
-tran 5p 302n 100n
+* One whole period of the 5 MHz grid after 300 ns, as in the conversion bench.
+tran 5p 502n 300n
 let rf     = v(rf)
 let ip     = v(bbi_p)
 let in     = v(bbi_n)

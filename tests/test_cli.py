@@ -19,7 +19,7 @@ FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+]?\d+(\.\d+)?([eE][-+]?\d+)?$")
 
 EXPECTED = {
     "conversion": ["gain_db", "gain_q_db", "image_rejection_db", "s11_db", "zin_re_ohm",
-                   "zin_im_ohm", "power_mw", "conduction_pct", "conduction_mean_pct",
+                   "zin_im_ohm", "power_mw", "cm_drift_mv", "conduction_pct", "conduction_mean_pct",
                    "overlap_pct"],
     "bandwidth": ["bw_mhz", "peaking_db", "gain_10mhz_db"],
     "stability": ["tia_gain_margin_db"] * 2 + ["cmfb_phase_margin_deg"] * 2,

@@ -121,6 +121,44 @@ def test_power_is_window_mean(nominal):
     assert nominal["power_mw"] == pytest.approx(1.8 * 8.1, rel=1e-6)
 
 
+# ---- common-mode drift ------------------------------------------------------
+
+def drifting(dat, slope_i, slope_q, ripple=0.0):
+    """Record whose I and Q common modes ramp at the given slopes (V/s)."""
+    base = read_table(record(dat))
+    columns = dict(zip(base.names, base.data.T))
+    time = columns["time"]
+    lo_ripple = ripple * np.cos(2 * np.pi * F_LO * time)
+    for name, slope in (("ip", slope_i), ("in", slope_i), ("qp", slope_q), ("qn", slope_q)):
+        columns[name] = columns[name] + slope * time + lo_ripple
+    return figures(dat("conversion.dat", columns))
+
+
+def test_steady_common_mode_has_no_drift(nominal):
+    assert nominal["cm_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_common_mode_ramp_of_known_drift(dat):
+    # a ramp gains 0.9 of its rise over the window between the two tenths
+    slope = 3e-3 / (0.9 / F_IF)
+    assert drifting(dat, slope, 0.0)["cm_drift_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_falling_common_mode_reads_as_positive_drift(dat):
+    slope = -3e-3 / (0.9 / F_IF)
+    assert drifting(dat, slope, 0.0)["cm_drift_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("slopes", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_common_mode_drift_takes_the_worse_channel(dat, slopes):
+    slope_i, slope_q = (value / (0.9 / F_IF) for value in slopes)
+    assert drifting(dat, slope_i, slope_q)["cm_drift_mv"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_lo_ripple_on_the_common_mode_is_not_drift(dat):
+    assert drifting(dat, 0.0, 0.0, ripple=0.05)["cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
 # ---- conduction and overlap -------------------------------------------------
 
 @pytest.mark.parametrize("widths", [(0.27, 0.255, 0.245, 0.26),

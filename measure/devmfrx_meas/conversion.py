@@ -59,6 +59,18 @@ def image_rejection_db(in_phase, quadrature, time, f_if):
     return _db(wanted, "I + jQ at -fif", image, "I + jQ at +fif")
 
 
+# ---- common-mode drift ------------------------------------------------------
+
+DRIFT_SHARE = 0.1
+
+
+def common_mode_drift(positive, negative):
+    """Output common mode over the last tenth of the window less the first tenth."""
+    common = (positive + negative) / 2
+    span = max(1, int(round(DRIFT_SHARE * common.size)))
+    return float(np.mean(common[-span:]) - np.mean(common[:span]))
+
+
 # ---- figures ----------------------------------------------------------------
 
 def measure(table):
@@ -71,6 +83,7 @@ def measure(table):
 
     first, length = last_periods(table, 1.0 / f_if, "IF")
     check_whole_cycles(table, length, [("IF tone", f_if), ("RF tone", f_rf), ("LO", f_lo)])
+    check_whole_cycles(table, int(round(DRIFT_SHARE * length)), [("LO in a drift span", f_lo)])
     window = slice(first, first + length)
 
     def signal(name):
@@ -90,6 +103,9 @@ def measure(table):
     gain_i = abs(phasor(in_phase, time, f_if)) / abs(rf)
     gain_q = abs(phasor(quadrature, time, f_if)) / abs(rf)
 
+    drift = [common_mode_drift(signal("ip"), signal("in")),
+             common_mode_drift(signal("qp"), signal("qn"))]
+
     supply = signal("vsup") * (signal("idd") + signal("iddlo") + signal("iref"))
 
     spans = [conduction_spans(signal(f"g{phase}") - signal(f"bb{phase}"), threshold)
@@ -105,6 +121,7 @@ def measure(table):
         ("zin_re_ohm", float(impedance.real)),
         ("zin_im_ohm", float(impedance.imag)),
         ("power_mw", 1e3 * float(np.mean(supply))),
+        ("cm_drift_mv", 1e3 * max(abs(value) for value in drift)),
         ("conduction_pct", min(conduction)),
         ("conduction_mean_pct", float(np.mean(conduction))),
         ("overlap_pct", max(overlap)),
