@@ -37,15 +37,18 @@ def if_response(target):
 
 
 def noise_shares(target):
+    record = (ROOT / "sweeps" / "noise_shares.txt").read_text()
     shares = {}
     for corner in CORNERS:
-        log = (RUN / "noise" / corner / "run.log").read_text()
+        line = re.search(rf"^noise_shares {corner}: (.*)$", record, re.M)
+        if not line:
+            raise SystemExit(f"plot_figures: no noise shares at {corner} in sweeps/noise_shares.txt")
+        values = dict(re.findall(r"noise_share_(\w+)=(\S+?)(?:,|$)", line.group(1)))
         shares[corner] = []
         for group in GROUPS:
-            match = re.search(rf"^noise_share_{group} = (\S+)", log, re.M)
-            if not match:
+            if group not in values:
                 raise SystemExit(f"plot_figures: noise_share_{group} missing at {corner}")
-            shares[corner].append(float(match.group(1)))
+            shares[corner].append(float(values[group]))
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     width = 0.2
     for index, corner in enumerate(CORNERS):
