@@ -69,6 +69,34 @@ noise-shares: netlists
 	    | grep '^noise_shares '; } > sweeps/noise_shares.txt
 	@cat sweeps/noise_shares.txt
 
+# ---- corner crossings, once, outside CI -------------------------------------
+# Results, misses included, are recorded in sweeps/crossings.txt. Each run is
+# a target of its own, so make -j 3 crossings runs three at once. A miss makes
+# signoff sim exit 1, so its status is ignored and the table script fails
+# instead on a run that gave no figures.
+.PHONY: crossings
+
+CROSSINGS     := ff_hot_1v62 ss_cold_1v98 sf_typ fs_typ sf_cold fs_cold sf_hot fs_hot \
+                 tt_rc_high tt_rc_low
+CROSSING_LOS  := 5e8 1e9
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS), \
+                     $(CROSSING_LOS:%=build/crossings/conversion.$(corner).%.log) \
+                     $(foreach bench,stability noise startup,build/crossings/$(bench).$(corner).log))
+
+crossing_part = $(word $1,$(subst ., ,$*))
+
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) sweeps/crossings_table.py sweeps/crossings.toml $(CROSSING_LOGS) \
+	    > build/crossings/crossings.txt
+	mv build/crossings/crossings.txt sweeps/crossings.txt
+	@sed -n '/^## Misses/,$$p' sweeps/crossings.txt
+
+build/crossings/%.log: netlists
+	@mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml $(call crossing_part,1) --corner $(call crossing_part,2) \
+	    $(if $(call crossing_part,3),--at f_lo=$(call crossing_part,3)) \
+	    --schematic --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
+
 # ---- datasheet plots from the last sign-off run (needs matplotlib) ---------
 plots:
 	$(PYTHON) doc/plot_figures.py
