@@ -211,8 +211,8 @@ C {lab_pin.sym} 2980 -600 0 0 {name=l82 lab=nc_en}
 C {lab_pin.sym} 3020 -570 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 3020 -600 0 1 {name=l84 lab=vss}
 T {minimum logic inverter} 3060 -610 0 0 0.2 0.2 {}
-T {Power-up pulse: holds the auxiliary gate resistors bypassed until C_por charges} 3600 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -700 0 0 {name=MPPOR L=4 W=1 nf=1 mult=1
+T {Bypass pulse: holds the auxiliary gate resistors bypassed until C_por charges} 3600 -900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -700 0 0 {name=MPPOR L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -220,11 +220,11 @@ C {lab_pin.sym} 3620 -670 0 1 {name=l85 lab=por_ramp}
 C {lab_pin.sym} 3580 -700 0 0 {name=l86 lab=pb}
 C {lab_pin.sym} 3620 -730 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 3620 -700 0 1 {name=l88 lab=vdd}
-T {W 1 L 4: about 0.5 uA of MP0's 20 uA} 3660 -710 0 0 0.2 0.2 {}
+T {W 1 L 8: 0.25 uA for a 10 us pulse, twice what the gates need at ss_cold after a loss} 3660 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -500 0 0 {name=CPOR W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3600 -530 0 1 {name=l89 lab=por_ramp}
 C {lab_pin.sym} 3600 -470 0 1 {name=l90 lab=vss}
-T {C_por 5 pF: ramp 0.1 V/us, release near 7 us at tt} 3640 -510 0 0 0.2 0.2 {}
+T {C_por 5 pF: ramp 0.05 V/us, release near 10 us at tt} 3640 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -700 0 0 {name=MPP1 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -261,15 +261,15 @@ C {lab_pin.sym} 4780 -600 0 0 {name=l104 lab=por_1}
 C {lab_pin.sym} 4820 -570 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 4820 -600 0 1 {name=l106 lab=vss}
 T {minimum logic inverter} 4860 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 -700 0 0 {name=MPP3 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -700 0 0 {name=MPP3 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -670 0 1 {name=l107 lab=settle}
+C {lab_pin.sym} 5420 -670 0 1 {name=l107 lab=nor_mid}
 C {lab_pin.sym} 5380 -700 0 0 {name=l108 lab=por_2}
 C {lab_pin.sym} 5420 -730 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 5420 -700 0 1 {name=l110 lab=vdd}
-T {drives eight bypass gates, high from power-up until release} 5460 -710 0 0 0.2 0.2 {}
+T {NOR with nc_en_b, series pair W 4: drive of one W 2 pfet} 5460 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5400 -600 0 0 {name=MNP3 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -278,4 +278,77 @@ C {lab_pin.sym} 5420 -630 0 1 {name=l111 lab=settle}
 C {lab_pin.sym} 5380 -600 0 0 {name=l112 lab=por_2}
 C {lab_pin.sym} 5420 -570 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 5420 -600 0 1 {name=l114 lab=vss}
-T {minimum logic inverter} 5460 -610 0 0 0.2 0.2 {}
+T {drives eight bypass gates, high until release} 5460 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 -700 0 0 {name=MPP4 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 -670 0 1 {name=l201 lab=settle}
+C {lab_pin.sym} 5980 -700 0 0 {name=l202 lab=nc_en_b}
+C {lab_pin.sym} 6020 -730 0 1 {name=l203 lab=nor_mid}
+C {lab_pin.sym} 6020 -700 0 1 {name=l204 lab=vdd}
+T {series pair of the NOR, W 4 as MPP3} 6060 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -600 0 0 {name=MNP4 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 -630 0 1 {name=l205 lab=settle}
+C {lab_pin.sym} 5980 -600 0 0 {name=l206 lab=nc_en_b}
+C {lab_pin.sym} 6020 -570 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 6020 -600 0 1 {name=l208 lab=vss}
+T {minimum size: holds settle low with nc_en low, so NC off keeps R_g} 6060 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -300 0 0 {name=MNRE L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -330 0 1 {name=l209 lab=por_ramp}
+C {lab_pin.sym} 3580 -300 0 0 {name=l210 lab=nc_en_b}
+C {lab_pin.sym} 3620 -270 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 3620 -300 0 1 {name=l212 lab=vss}
+T {minimum size: empties C_por while nc_en is low, so the pulse fires on the enable edge} 3660 -310 0 0 0.2 0.2 {}
+T {Supply detector: empties C_por while vdd is below about 1.26 V} 3600 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 100 0 0 {name=MPSD L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 130 0 1 {name=l213 lab=sup_ok}
+C {lab_pin.sym} 3580 100 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 3620 70 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 3620 100 0 1 {name=l216 lab=vdd}
+T {W 1 L 4, gate at vss: outruns MNSD above 1.20 to 1.35 V over the corners} 3660 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MNSD L=8 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 170 0 1 {name=l217 lab=sup_ok}
+C {lab_pin.sym} 3580 200 0 0 {name=l218 lab=ibias}
+C {lab_pin.sym} 3620 230 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 3620 200 0 1 {name=l220 lab=vss}
+T {W 1 L 8: 0.6 uA from ibias, which needs no vdd, so sup_ok stays low in a loss} 3660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 100 0 0 {name=MPSI L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 130 0 1 {name=l221 lab=sup_low}
+C {lab_pin.sym} 4180 100 0 0 {name=l222 lab=sup_ok}
+C {lab_pin.sym} 4220 70 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 4220 100 0 1 {name=l224 lab=vdd}
+T {lvt: drives sup_low from 0.8 V, where pfet_01v8 is still off} 4260 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=MNSI L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 170 0 1 {name=l225 lab=sup_low}
+C {lab_pin.sym} 4180 200 0 0 {name=l226 lab=sup_ok}
+C {lab_pin.sym} 4220 230 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 4220 200 0 1 {name=l228 lab=vss}
+T {minimum logic inverter} 4260 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 200 0 0 {name=MNDIS L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 170 0 1 {name=l229 lab=por_ramp}
+C {lab_pin.sym} 4780 200 0 0 {name=l230 lab=sup_low}
+C {lab_pin.sym} 4820 230 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 4820 200 0 1 {name=l232 lab=vss}
+T {W 2: empties C_por in the 60 ns below trip of a 200 ns supply return} 4860 190 0 0 0.2 0.2 {}

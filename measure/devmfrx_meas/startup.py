@@ -1,5 +1,5 @@
 # =============================================================================
-# startup.py: power-up settling against a separate operating point
+# startup.py: settling against a separate operating point
 # =============================================================================
 
 import numpy as np
@@ -18,17 +18,27 @@ def operating_point(table):
     return {name: float(table.data[0, index]) for index, name in enumerate(table.names)}
 
 
-def supply_time(time, supply, final):
-    """First time the supply reaches the given fraction of its final value."""
-    level = SUPPLY_FRACTION * final
-    above = np.flatnonzero(supply >= level)
-    if above.size == 0:
-        raise MeasureError(f"vsup never reaches {100 * SUPPLY_FRACTION:g}% of {final:.4g} V")
-    k = above[0]
-    if k == 0:
-        return float(time[0])
-    fraction = (level - supply[k - 1]) / (supply[k] - supply[k - 1])
-    return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
+def crossing(time, signal, k, level):
+    """Time where the signal passes level between samples k and k + 1."""
+    fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+
+def arrival_time(time, signal, final, fraction, name):
+    """Last time a signal rises through a fraction of its final value."""
+    level = fraction * final
+    below = np.flatnonzero(signal < level)
+    if below.size == 0:
+        raise MeasureError(
+            f"{name} is never below {100 * fraction:g}% of {final:.4g} V, "
+            f"so the record holds no edge")
+    k = below[-1]
+    if k == signal.size - 1:
+        if signal.max() < level:
+            raise MeasureError(f"{name} never reaches {100 * fraction:g}% of {final:.4g} V")
+        raise MeasureError(
+            f"{name} is below {100 * fraction:g}% of {final:.4g} V at the last sample")
+    return crossing(time, signal, k, level)
 
 
 def last_excursion(time, signal, final, name):
@@ -46,23 +56,22 @@ def last_excursion(time, signal, final, name):
 
     # re-entry point between the last outside sample and the next
     edge = final + np.sign(signal[k] - final) * limit
-    fraction = (signal[k] - edge) / (signal[k] - signal[k + 1])
-    return float(time[k] + fraction * (time[k + 1] - time[k]))
+    return crossing(time, signal, k, edge)
 
 
-def measure(table, op_table):
+def settling(table, op_table, edge="vsup", fraction=SUPPLY_FRACTION):
+    """Start of the event, settling time in ns after it, and the operating point.
+
+    The event starts where the edge column last rises through the given
+    fraction of its operating-point value.
+    """
     time = table.column("time")
     table.time_step()
-    if time[-1] - time[0] < MINIMUM_RECORD_S:
-        raise MeasureError(
-            f"{table.path.name}: record lasts {(time[-1] - time[0]) * 1e6:.4g} us, "
-            f"shorter than {MINIMUM_RECORD_S * 1e6:g} us, so settling is undecided")
-
     point = operating_point(op_table)
     monitored = [name for name in table.names if name.startswith(PREFIX)]
     if "m_idd" not in monitored:
         raise MeasureError(f"{table.path.name}: column 'm_idd' is missing")
-    for name in monitored + ["vsup"]:
+    for name in monitored + [edge]:
         if name not in point:
             raise MeasureError(f"{op_table.path.name}: column '{name}' is missing")
         if point[name] == 0:
@@ -70,16 +79,49 @@ def measure(table, op_table):
                 f"{op_table.path.name}: '{name}' is exactly 0 at the operating point, "
                 f"a relative band around it is meaningless")
 
-    start = supply_time(time, table.column("vsup"), point["vsup"])
+    start = arrival_time(time, table.column(edge), point[edge], fraction, edge)
+    if time[-1] - start < MINIMUM_RECORD_S:
+        raise MeasureError(
+            f"{table.path.name}: record lasts {(time[-1] - start) * 1e6:.4g} us after the "
+            f"{edge} edge, shorter than {MINIMUM_RECORD_S * 1e6:g} us, so settling is undecided")
+
     excursions = [last_excursion(time, table.column(name), point[name], name)
                   for name in monitored]
     excursions = [value for value in excursions if value is not None]
-    if not excursions:
+    if not excursions or max(excursions) <= start:
         raise MeasureError(
-            f"{table.path.name}: no monitored signal ever leaves its band, "
-            f"so the record does not show a power-up")
+            f"{table.path.name}: no monitored signal leaves its band after the {edge} edge, "
+            f"so the record does not show the event")
+    return start, (max(excursions) - start) * 1e9, point
 
+
+def bypass_pulse(table, supply, start, name="vsettle"):
+    """Length in s of the first bypass pulse that ends after start, 0 if none.
+
+    The pulse is high above half the supply; one already high when the
+    record begins counts from the first sample.
+    """
+    time = table.column("time")
+    signal = table.column(name)
+    level = supply / 2
+    high = signal > level
+    if high[-1]:
+        raise MeasureError(f"{name} is still high at the last sample, so the pulse has no end")
+
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    for k in np.flatnonzero(high[:-1] & ~high[1:]):
+        end = crossing(time, signal, k, level)
+        if end <= start:
+            continue
+        earlier = rises[rises < k]
+        begin = crossing(time, signal, earlier[-1], level) if earlier.size else float(time[0])
+        return end - begin
+    return 0.0
+
+
+def measure(table, op_table):
+    _, settle_ns, point = settling(table, op_table)
     return [
-        ("settle_ns", (max(excursions) - start) * 1e9),
+        ("settle_ns", settle_ns),
         ("op_supply_ma", point["m_idd"] * 1e3),
     ]

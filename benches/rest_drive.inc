@@ -1,0 +1,26 @@
+* ============================================================================
+* rest_drive.inc: receiver with the LO at rest, for settling runs
+* ============================================================================
+
+.include $ROOT/spice/devmfrx.spice
+
+* The deck gives vsup, vsuplo, vsupref, iref and ven their waveforms.
+
+* ---- reference and enable source impedances ---------------------------------
+rref     vref    ibias   1meg
+ren      en_src  nc_en   1k
+
+* ---- LO at rest, RF source idle ---------------------------------------------
+rlo0     lo_0    0   100
+rlo90    lo_90   0   100
+rlo180   lo_180  0   100
+rlo270   lo_270  0   100
+rrf      rf      0   50
+
+* ---- receiver and next-stage loads ------------------------------------------
+xdut     rf lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n ibias nc_en
++        vdd vddlo 0   devmfrx
+cl_ip    bbi_p  0  0.5p
+cl_in    bbi_n  0  0.5p
+cl_qp    bbq_p  0  0.5p
+cl_qn    bbq_n  0  0.5p
