@@ -79,11 +79,15 @@ noise-shares: netlists
 CROSSINGS     := ff_hot_1v62 ss_cold_1v98 sf_typ fs_typ sf_cold fs_cold sf_hot fs_hot \
                  tt_rc_high tt_rc_low
 CROSSING_LOS  := 5e8 1e9
+CROSSING_LOSS := 1 2 3
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS), \
                      $(CROSSING_LOS:%=build/crossings/conversion.$(corner).%.log) \
-                     $(foreach bench,stability noise startup,build/crossings/$(bench).$(corner).log))
+                     $(CROSSING_LOSS:%=build/crossings/supply_loss.$(corner).%.log) \
+                     $(foreach bench,stability noise startup enable_edge, \
+                         build/crossings/$(bench).$(corner).log))
 
 crossing_part = $(word $1,$(subst ., ,$*))
+crossing_at   = $(if $(filter conversion,$(call crossing_part,1)),f_lo,loss_case)
 
 crossings: $(CROSSING_LOGS)
 	$(PYTHON) sweeps/crossings_table.py sweeps/crossings.toml $(CROSSING_LOGS) \
@@ -94,7 +98,7 @@ crossings: $(CROSSING_LOGS)
 build/crossings/%.log: netlists
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(call crossing_part,1) --corner $(call crossing_part,2) \
-	    $(if $(call crossing_part,3),--at f_lo=$(call crossing_part,3)) \
+	    $(if $(call crossing_part,3),--at $(crossing_at)=$(call crossing_part,3)) \
 	    --schematic --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
 
 # ---- datasheet plots from the last sign-off run (needs matplotlib) ---------
