@@ -101,6 +101,25 @@ build/crossings/%.log: netlists
 	    $(if $(call crossing_part,3),--at $(crossing_at)=$(call crossing_part,3)) \
 	    --schematic --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
 
+# ---- layout of the I-channel TIA --------------------------------------------
+# Magic draws the cell in build/layout in a second or two, so the GDS is always
+# redrawn. The PNG for the datasheet is made from that GDS by KLayout.
+.PHONY: layout layout-png
+
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/devmfrx_tia.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/devmfrx_tia.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/devmfrx_tia.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PY) layout/plot_layout.py build/layout/devmfrx_tia.gds \
+	    doc/devmfrx_tia_layout.png 1200
+
 # ---- datasheet plots from the last sign-off run (needs matplotlib) ---------
 plots:
 	$(PYTHON) doc/plot_figures.py

@@ -80,7 +80,7 @@ C {lab_pin.sym} 420 -1070 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 -1100 0 0 {name=l23 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 420 -1100 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {CM sink, W 12 L 1 lvt: low gm for noise and CM loop gain} 340 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -800 0 0 {name=R1P L=22.6 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -800 0 0 {name=R1P L=22.61 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l25 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 0 -770 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -800 0 0 {name=l27 sig_type=std_logic lab=vss}
@@ -93,12 +93,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -800 0 0 {name=CCPP model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 800 -830 0 1 {name=l30 sig_type=std_logic lab=g2pp}
 C {lab_pin.sym} 800 -770 0 1 {name=l31 sig_type=std_logic lab=in_p}
 T {C_c 12.7 pF, 7 units of 30 x 30: 10x the M2P gate with its Miller part} 740 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -500 0 0 {name=RGNP L=3584 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -500 0 0 {name=RGNP L=3583.86 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -530 0 1 {name=l32 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 400 -470 0 1 {name=l33 sig_type=std_logic lab=g2np}
 C {lab_pin.sym} 380 -500 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {R_g 3.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 36 us, bypassed at power-up} 340 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -500 0 0 {name=RGPP L=2624 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -500 0 0 {name=RGPP L=2623.94 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -530 0 1 {name=l35 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 800 -470 0 1 {name=l36 sig_type=std_logic lab=g2pp}
 C {lab_pin.sym} 780 -500 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1620 -1070 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -1100 0 0 {name=l65 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1620 -1100 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {CM sink, W 12 L 1 lvt: low gm for noise and CM loop gain} 1540 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1200 -800 0 0 {name=R1N L=22.6 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 -800 0 0 {name=R1N L=22.61 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -830 0 1 {name=l67 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 1200 -770 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 -800 0 0 {name=l69 sig_type=std_logic lab=vss}
@@ -186,12 +186,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -800 0 0 {name=CCPN model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2000 -830 0 1 {name=l72 sig_type=std_logic lab=g2pn}
 C {lab_pin.sym} 2000 -770 0 1 {name=l73 sig_type=std_logic lab=in_n}
 T {C_c 12.7 pF, 7 units of 30 x 30: 10x the M2P gate with its Miller part} 1940 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -500 0 0 {name=RGNN L=3584 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -500 0 0 {name=RGNN L=3583.86 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l74 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 1600 -470 0 1 {name=l75 sig_type=std_logic lab=g2nn}
 C {lab_pin.sym} 1580 -500 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {R_g 3.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 36 us, bypassed at power-up} 1540 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -500 0 0 {name=RGPN L=2624 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -500 0 0 {name=RGPN L=2623.94 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -530 0 1 {name=l77 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 2000 -470 0 1 {name=l78 sig_type=std_logic lab=g2pn}
 C {lab_pin.sym} 1980 -500 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 2520 -1370 0 1 {name=l86 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 2480 -1400 0 0 {name=l87 sig_type=std_logic lab=bn_cg}
 C {lab_pin.sym} 2520 -1400 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {replica of M1, 2 of its 15 fingers: 20 uA sets I1 0.15 mA} 2440 -1355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2500 -1100 0 0 {name=R1R L=165.8 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2500 -1100 0 0 {name=R1R L=165.81 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -1130 0 1 {name=l89 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 2500 -1070 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -1100 0 0 {name=l91 sig_type=std_logic lab=vss}
@@ -315,12 +315,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CCMP model=cap_mim_m3_1 W
 C {lab_pin.sym} 4200 -1130 0 1 {name=l129 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 4200 -1070 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {compensation 10.2 pF, 6 units of 29 x 29: 50 deg PM with NC off at ff_cold} 4140 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 4200 -500 0 0 {name=RRA L=169.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4200 -500 0 0 {name=RRA L=169.69 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -530 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4200 -470 0 1 {name=l132 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4180 -500 0 0 {name=l133 sig_type=std_logic lab=vss}
 T {reference divider 39 kohm, kit width 1.41} 4140 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 4600 -500 0 0 {name=RRB L=169.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4600 -500 0 0 {name=RRB L=169.69 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 4600 -530 0 1 {name=l134 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4600 -470 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4580 -500 0 0 {name=l136 sig_type=std_logic lab=vss}
