@@ -311,10 +311,10 @@ C {lab_pin.sym} 3820 -1370 0 1 {name=l126 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 3780 -1400 0 0 {name=l127 sig_type=std_logic lab=da}
 C {lab_pin.sym} 3820 -1400 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {mirror load, output side} 3740 -1355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CCMP model=cap_mim_m3_1 W=29 L=29 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1100 0 0 {name=CCMP model=cap_mim_m3_1 W=29 L=29 MF=8 spiceprefix=X}
 C {lab_pin.sym} 4200 -1130 0 1 {name=l129 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 4200 -1070 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {compensation 10.2 pF, 6 units of 29 x 29: 50 deg PM with NC off at ff_cold} 4140 -1055 0 0 0.2 0.2 {}
+T {compensation 13.6 pF, 8 units of 29 x 29: 50 deg PM with NC off at ff_cold after extraction} 4140 -1055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 4200 -500 0 0 {name=RRA L=169.69 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -530 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4200 -470 0 1 {name=l132 sig_type=std_logic lab=vref}
