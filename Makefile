@@ -32,7 +32,7 @@ test:
 # ---- sign-off of every configuration ----------------------------------------
 # Every configuration runs whole, even after one fails, and the open list is
 # printed either way.
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -41,7 +41,7 @@ signoff: netlists
 check: netlists test signoff
 
 # ---- main job: conversion at the typical corner -----------------------------
-conversion: netlists
+conversion: netlists layout
 	signoff sim signoff/devmfrx.toml conversion --corner tt --at f_lo=1e9
 
 # ---- sweep of the neutralising capacitors, outside CI ----------------------

@@ -34,7 +34,9 @@ cw_g90    g_90    vss   12f
 cw_g180   g_180   vss   12f
 cw_g270   g_270   vss   12f
 
-* ---- wire loads (inside the TIA: drop once drawn) --------------------------
+* ---- wire loads between the mixer, the TIAs and the next stage --------------
+* The routes to and from the drawn TIA's pins lie outside its extracted cell,
+* so they stay.
 cw_bb0    bb_0    vss   15f
 cw_bb90   bb_90   vss   15f
 cw_bb180  bb_180  vss   15f
