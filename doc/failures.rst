@@ -16,9 +16,13 @@ strong as the first cut assumed. The switches are now W 120 um in 30 fingers
 
 **Model abort in a two-finger device.** An nfet_01v8 of W 6 um, L 0.15 um and
 nf 2 stopped ngspice at ff_cold with "u0 at current temperature is not
-positive". ngspice picks the model bin by total width but scales by finger
-width, and that pairing falls outside the bin. Every final size was run at all
-four corners, and that pairing is not used.
+positive" in a sizing run. The abort was reproduced only with ngspice started
+without ``ngbehavior=hsa``, where it bins the device by its total width: the
+operating point then fails at ff, 1.98 V, -40 C. Under ``hsa``, which the
+sign-off runs use, the same device runs at ff_cold with and without mismatch
+(ten seeds), and the exact u0 message was not reproduced, so its cause in that
+run is unknown. Every final size was run at all four corners, and that pairing
+is not used.
 
 2. LO buffer
 ------------
@@ -78,7 +82,73 @@ limit.
 **CMFB output load in triode.** At ss_hot the output sink M5 needed a VGS of
 1.38 V, which pushed the amplifier's load into triode. M5 is now W 12 um.
 
-4. Benches
+**CMFB margin after extraction.** On the first extracted TIA the CMFB phase
+margin with NC off fell from 49.8 to 46.1 degrees at ff_cold, because each
+output carries 119 fF of drawn wiring, about half of it from drain stripes to
+the vdd source stripes inside M4 and M2P. The compensation capacitor is now
+8 units (13.6 pF) instead of 6.
+
+4. Bias
+-------
+
+**Bypass not fired on the enable edge.** With nc_en low the auxiliary gates
+follow their clamped bias lines through R_g. When nc_en rose they came back
+through R_g and C_c alone and the receiver settled in 145 to 261 us, because the
+power-up ramp capacitor kept its charge. An nfet now empties the ramp while
+nc_en is low, and a NOR with nc_en_b ends the pulse chain, so the pulse starts
+at the edge (1.3 to 1.8 us).
+
+**Pulse not re-armed by a supply loss.** After vdd and vddlo went to 0 V for 1
+or 10 us, or to half supply for 10 us, settling took up to 146 us and the pulse
+fired in only four of twelve runs, because the ramp capacitor kept enough
+charge. A supply detector (a pfet with its gate at vss against a 0.6 uA mirror
+of ibias, and an lvt inverter) now empties the ramp while vdd is below 1.20 to
+1.35 V, and settling takes 0.43 to 4.2 us.
+
+**Supply detector trip too high.** A first detector of a pfet and an nfet
+diode against a pfet mirror tripped at 1.9 to 2.0 V, above the 1.62 V minimum
+supply, because pfet_01v8 needs 1.1 to 1.2 V of gate drive at 1 uA. The
+detector now compares a pfet with its gate at vss against an nfet mirror of
+ibias, which needs no supply headroom of its own.
+
+**Bypass pulse short at ss_cold.** With a 5 us pulse the nfet auxiliary gates
+were still 1.2% off when the bypass released after a 10 us loss at ss_cold,
+because the W 1 um bypass switch has only 0.85 V of gate drive there (a time
+constant near 2 us). The ramp's charging pfet is now L 8 um, which lengthens
+the pulse to 8.4 to 12 us.
+
+5. TIA layout
+-------------
+
+**Dummies kept in LVS.** The end dummies first had their gate on the rail and
+their outer diffusion on the neighbouring signal net, so LVS counted 11 extra
+devices. Only a dummy with all three terminals on one net is dropped, so each
+dummy gate is now tied to its outer diffusion.
+
+**Gate pad offsets.** The script assumed the pfet's gate pad offset
+(W/2 + 0.32 um) for the nfet too (W/2 + 0.275 um), so vias landed 45 nm off and
+left met1 notches. Each pad offset now follows its device type.
+
+**Single-finger switches.** With nf 1 the generator draws gate pads on both
+rows, and the bypass switches' met1 source and drain extensions ran into the
+top pad, which shorted settle to the auxiliary bias lines. Their source and
+drain now leave on met2 at two heights.
+
+**Snake lengths.** Magic extracts a generator's meander shorter than the
+generator's own total, which counts 1 um a bend, and R1 first came out 23.64 um
+long instead of 22.6 um. Each length was chosen by extraction, and the
+schematic carries the extracted length.
+
+**Wire ends and joins.** A met1 drain line stopped 0.28 um short of its bus,
+the vcg feed crossed a guard-ring drop and shorted vcg to vss, and the CCMP
+bottom plates were not joined to CREF and CCG. Each was found by LVS and fixed
+where it occurred.
+
+**MIM spacing to other met3.** The rule that keeps a MIM 1.34 um from unrelated
+met3 (capm.11) caught the first spacing between the two C_ntr, and it sets the
+via row under the capacitor field 1.45 um below the field.
+
+6. Benches
 ----------
 
 **Linearised record held only time.** ngspice 45's ``linearize`` with no
@@ -95,3 +165,10 @@ second pole.
 **Parameter columns not constant.** Linearising a constant vector left a
 relative error of 1e-11, which the measurement rightly refused. The parameter
 columns are now made after linearising, from ``.csparam`` values.
+
+**Conversion record not settled.** The conversion bench's operating point is
+taken with the LO at rest, where the mixer's common node floats near 0.1 V.
+Charging it through the switches kicked the output common mode up to 1.7 V,
+and it was still rising by 30 to 47 mV across the IF period on record. The
+record now starts at 300 ns instead of 100 ns, and the drift is held by its own
+row (under 1 mV).
