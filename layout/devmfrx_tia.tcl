@@ -248,6 +248,7 @@ set row_n      28.0     ;# NMOS row of each half
 set row_p      46.0     ;# PMOS row of each half
 set y_out      29.5     ;# outputs cross to the neutralising capacitors
 set y_vcg       1.7
+set y_dec      16.4     ;# CREF and CCG in the bottom corners
 set y_vdd      44.0
 set y_settle   54.3
 set y_vctl     55.1
@@ -265,7 +266,6 @@ proc row_y {r} { expr {$::field_y0 + 15.2 + 31.6 * ($r - 1)} }
 set col_a     -52.5
 set col_b     -85.56
 set col_c    -118.62
-set col_ctr   -17.6
 set col_ccmp  -17.1
 
 # ---- trunks between the centre and each half -------------------------------
@@ -543,15 +543,20 @@ half n
 set mirror 0
 
 # ============================================================================
-# Shared circuits on the axis
+# Shared circuits
 # ============================================================================
 
-# ---- centre field: CREF and CCG below, CCMP above --------------------------
-set yccmp [expr {([row_y 2] + [row_y 4]) / 2.0}]
-device cref   sky130_fd_pr__cap_mim_m3_1 $col_ctr [row_y 1] -flip w 30 l 30
-device ccg    sky130_fd_pr__cap_mim_m3_1 [expr {-$col_ctr}] [row_y 1] w 30 l 30
-device ccmp_l sky130_fd_pr__cap_mim_m3_1 $col_ccmp $yccmp -flip w 29 l 29 ny 3
-device ccmp_r sky130_fd_pr__cap_mim_m3_1 [expr {-$col_ccmp}] $yccmp w 29 l 29 ny 3
+# ---- centre field: CCMP in all four rows -----------------------------------
+# The 29 um units stack at a pitch of 30.6, so the lowest bottom plate starts
+# 2 um above the field and every feed into it ends at y_plate.
+set yccmp [expr {([row_y 1] + [row_y 4]) / 2.0}]
+set y_plate [expr {$field_y0 + 2.5}]
+device ccmp_l sky130_fd_pr__cap_mim_m3_1 $col_ccmp $yccmp -flip w 29 l 29 ny 4
+device ccmp_r sky130_fd_pr__cap_mim_m3_1 [expr {-$col_ccmp}] $yccmp w 29 l 29 ny 4
+
+# ---- decoupling in the bottom corners, top plates facing the centre --------
+device cref sky130_fd_pr__cap_mim_m3_1 $col_c $y_dec -flip w 30 l 30
+device ccg  sky130_fd_pr__cap_mim_m3_1 [expr {-$col_c}] $y_dec w 30 l 30
 
 # ---- neutralising capacitors on the axis, CM sense pair above them ---------
 set y_cnp [expr {$y_out - 6.0}]
@@ -582,8 +587,9 @@ mos m6p sky130_fd_pr__pfet_01v8 24.0 28.0 1 10 0.25
 # ============================================================================
 
 # ---- core guard ring and rails ---------------------------------------------
-# vss runs along the bottom over the ring and up both sides of the centre into
-# the CREF and CCG bottom plates. vdd crosses the cell through both PMOS rows.
+# vss runs along the bottom over the ring, up both sides of the centre into the
+# CCMP bottom plates and into the CREF and CCG ones from below. vdd crosses the
+# cell through both PMOS rows.
 set ring_x 136.5
 set ring_y [expr {[row_y 4] + 17.5}]
 tap_side -$ring_x 0 $ring_x 0
@@ -596,8 +602,13 @@ wire m2 0.8 [sdx m2pp 0] $y_vdd [expr {-[sdx m2pp 0]}] $y_vdd
 foreach x {-33.0 33.0} {
     wire m3 0.5 $x 0.8 $x [expr {$field_y0 + 0.5}]
     via2 $x 0.8
-    rect m3 [expr {$x * 0.8}] [expr {[row_y 1] + 14.8}] \
-        [expr {$x * 0.6}] [expr {[row_y 1] + 18.8}]
+    wire m3 2.0 $x [expr {$y_plate - 1.0}] [expr {$x * 0.9}] [expr {$y_plate - 1.0}]
+}
+foreach x [list $col_c [expr {-$col_c}]] {
+    rect m3 [expr {$x - 15.0}] 0.55 [expr {$x + 15.0}] [expr {$y_dec - 14.5}]
+    for {set dx -14.0} {$dx <= 14.0} {set dx [expr {$dx + 4.0}]} {
+        via2 [expr {$x + $dx}] 0.8
+    }
 }
 
 # ---- bias buses between the PMOS rows and the field ------------------------
@@ -643,7 +654,7 @@ wire m3 0.5 $x $y_bn_cg $x $y_pin
 stack $x $y_pin m1 m3
 set x [res_pin r1r right $y_pin]
 stack $x $y_pin m1 m3
-wire m3 0.5 $x $y_pin $x [expr {$field_y0 + 0.5}]
+wire m3 0.5 $x $y_pin $x $y_plate
 
 # ---- CG gate line under the quad, fed from CCG and RCG ---------------------
 set xg [expr {$quad_b + 3.52}]
@@ -653,8 +664,9 @@ set x_vcg $x
 wire m2 0.26 $xg $y_vcg $x $y_vcg
 via2 $x $y_vcg
 wire m3 0.5 $x $y_vcg $x $y_pin
-stack $x $y_pin m1 m4
-wire m4 0.5 $x $y_pin $x [expr {$field_y0 + 0.8}]
+stack $x $y_pin m1 m3
+via3 $x $y_dec
+wire m4 0.5 $x $y_dec [expr {-$col_c - 15.0}] $y_dec
 
 # ---- reference divider and its decoupling ----------------------------------
 set x [res_pin rra left $y_pin]
@@ -664,13 +676,14 @@ via2 $x $y_vdd
 set xa [res_pin rra right $y_pin]
 set xb [res_pin rrb left $y_pin]
 wire m1 0.3 $xa $y_pin $xb $y_pin
-stack -18.5 $y_pin m1 m4
-wire m4 0.5 -18.5 $y_pin -18.5 [expr {$field_y0 + 0.8}]
+stack -18.5 $y_pin m1 m3
 set x [res_pin rrb right $y_pin]
 stack $x $y_pin m1 m3
-wire m3 0.5 $x $y_pin $x [expr {$field_y0 + 0.5}]
+wire m3 0.5 $x $y_pin $x $y_plate
 wire m3 0.5 -18.5 $y_pin -18.5 [padbot m9]
 via2 -18.5 [padbot m9]
+via3 -18.5 $y_dec
+wire m4 0.5 -18.5 $y_dec [expr {$col_c + 15.0}] $y_dec
 
 # ---- CMFB pair: A fingers 1 and 4 on cmi, B fingers 2 and 3 on vref --------
 set m m9
@@ -725,10 +738,11 @@ wire m3 0.5 -15.5 17.0 -15.5 $y_vctl
 via2 -15.5 $y_vctl
 
 # ---- compensation: CCMP halves joined across the axis, vctl down the axis ---
-foreach y [list [expr {$yccmp - 30.6}] $yccmp [expr {$yccmp + 30.6}]] {
+foreach k {-1.5 -0.5 0.5 1.5} {
+    set y [expr {$yccmp + 30.6 * $k}]
     rect m4 -2.5 [expr {$y - 5.0}] 2.5 [expr {$y + 5.0}]
 }
-wire m4 1.0 0 [expr {$yccmp - 30.6}] 0 $y_vctl
+wire m4 1.0 0 [expr {$yccmp - 45.9}] 0 $y_vctl
 stack 0 $y_vctl m2 m4
 
 # ---- bias diodes -----------------------------------------------------------
