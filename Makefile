@@ -56,7 +56,7 @@ ntr-sweep: netlists
 	    $(PYTHON) sweeps/scale_ntr.py $$scale build/xschem/devmfrx_tia.spice \
 	        build/ntr_$$scale/devmfrx_tia.spice || exit 1; \
 	    echo "## C_ntr x $$scale"; \
-	    signoff sim signoff/devmfrx.toml stability -D netlists=build/ntr_$$scale \
+	    signoff sim signoff/devmfrx.toml stability --schematic -D netlists=build/ntr_$$scale \
 	        --out build/ntr_$$scale/sim 2>&1 | grep -v '^Not a sign-off'; \
 	done; } | tee sweeps/ntr_sweep.txt
 
