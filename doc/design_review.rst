@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each hunting one kind of failure by hand
 calculation. A second reading of the plan later added case L1. The table below
 keeps each failing case, its severity, what was done and the run that covers
-it. Results are from ``signoff run signoff/devmfrx.toml`` on the schematic
-netlists at the four locked corners, unless the last column names another run.
+it. Results are from ``signoff run signoff/devmfrx.toml`` at the four locked
+corners, with the extracted netlist of the drawn TIA in both channels and the
+other blocks from their schematics, unless the last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -22,28 +23,29 @@ netlists at the four locked corners, unless the last column names another run.
        resistors add 6 to 12 to the noise factor at 10 MHz, and a large enough
        R_g settles in 17 us.
      - high
-     - C_c of 9 pF (nfet gate) and 12.85 pF (pfet gate). R_g first 0.45 and
-       0.33 Mohm, then 3.6 and 2.6 Mohm for case L1, with a power-up pulse
-       from the bias block that bypasses R_g, so settling no longer rests on
+     - C_c of 9.1 pF (nfet gate) and 12.7 pF (pfet gate). R_g first 0.45
+       and 0.33 Mohm, then 3.6 and 2.6 Mohm for case L1, with a pulse from
+       the bias block that bypasses R_g, so settling no longer rests on
        R_g C_c (now about 36 us). Start-up runs with the LO at rest against
        a 30 us limit.
-     - noise bench share of R_g at 10 MHz: 0.002 at ss_hot, 0.001 at tt.
-       startup row: 0.55 to 0.71 us, met (14.4 to 27.1 us with the first
-       R_g and no bypass). power_up_bypass row: release at 4.4 to 5.6 us.
+     - ``make noise-shares`` (schematic): share of R_g at 10 MHz 0.002 at
+       ss_hot, 0.001 at tt. startup row: 0.73 to 0.95 us, met (14.4 to
+       27.1 us with the first R_g and no bypass). power_up_bypass row:
+       release at 8.6 to 12.0 us.
    * - R2
      - C_N of 4 pF does not hold charge through the 1.5 ns off time at
        0.5 GHz, so gain and S11 fall at ss_hot.
      - high
      - C_N 10.1 pF, Cdc 61 pF, the Cdc bottom plate (0.2 pF) placed on the rf
        pin and carried in its wire load.
-     - gain row at 0.5 GHz, ss_hot: 31.65 dB (limit 26). s11 row at 0.5 GHz,
-       ss_hot: -10.06 dB (limit -8). Both met.
+     - gain row at 0.5 GHz, ss_hot: 31.63 dB (limit 26). s11 row at 0.5 GHz,
+       ss_hot: -10.09 dB (limit -8). Both met.
    * - R3
      - With lo_90 a quarter period after lo_0 a tone above the LO lands at
        -f_IF, so a figure taking +f_IF as wanted passes a swapped Q.
      - medium
      - Image rejection is the -f_IF bin of I + jQ over its +f_IF bin.
-     - function_typical row: 86.8 dB at tt. function row: 65.5 dB worst
+     - function_typical row: 106.5 dB at tt. function row: 96.6 dB worst
        (ss_hot, 0.5 GHz). Measurement tests: Q = -sin gives over +60 dB, Q = +sin
        under -60 dB, Q = 0 gives 0 dB. The swapped-phase fault is caught.
    * - R4
@@ -55,7 +57,9 @@ netlists at the four locked corners, unless the last column names another run.
        baseband level is 0.86 V at ss_cold (turn-on near 1.26 V), higher than
        the plan's 1.1 V.
      - conversion bench, 1 GHz: conduction 22.9% at ss_cold, overlap 0.46% at
-       ff_cold (printed as conduction_pct and overlap_pct). The model's use
+       ff_cold (printed as conduction_pct and overlap_pct). At the
+       crossings (``make crossings``, schematic) conduction stays within 24.2
+       to 25.5% and overlap under 0.48%. The model's use
        of the window is not built yet (pending: model).
    * - R5
      - C_c of 1 pF against the gate and its Miller part divides the auxiliary
@@ -63,42 +67,47 @@ netlists at the four locked corners, unless the last column names another run.
      - high
      - C_c at least ten times the gate's capacitance with its Miller part
        (0.86 pF and 1.21 pF), divider 0.91.
-     - gain row at ss_hot: 31.65 dB, met.
+     - gain row at ss_hot: 31.63 dB, met.
    * - R6
      - The mirror's uncancelled noise was left out of the budget, which gives
        6.3 to 6.7 dB at ss_hot.
      - high
      - I1 0.15 mA with N = 4 (at the plan's power), pfet_01v8_lvt mirror at
        L 0.5 um, lvt common-gate and auxiliary nfets for low flicker noise,
-       per-device noise printed by the bench.
-     - nf row: 4.84 dB at ss_hot, 3.95 dB at tt, met. nf_mismatch: 1 in
+       per-device noise printed by a schematic bench (``make noise-shares``).
+     - nf row: 4.86 dB at ss_hot, 3.95 dB at tt, met. nf_mismatch: 1 in
        every sample at every corner.
    * - R7
      - The fast corner had low passives, so ff and cold with high capacitance,
        the neutralising loop's worst case, never ran.
      - medium
      - The locked corners cross process and passives.
-     - tia_stability at ff_cold: 8.56 dB, met. The once-only crossing runs
-       are not made yet (pending: corner_crossings).
+     - tia_stability at ff_cold: 8.92 dB, met. ``make crossings``
+       (sweeps/crossings.txt, schematic) runs conversion, stability, noise,
+       start-up, enable-edge and supply-loss benches at ten crossings; no
+       row is missed, and the least margins are 7.82 dB (ss, 1.98 V, -40 C)
+       and 54.0 degrees (fs, -40 C).
    * - R8
      - C_ntr of 0.3 pF gives a neutralising loop gain of 0.52 to 0.63 and up
        to 3.1 dB of peaking; on an auxiliary gate it latches.
      - high
      - C_ntr 0.206 pF from each output to the other half's baseband node,
        never on an auxiliary gate.
-     - tia_stability row: 8.27 dB worst (ss_cold), met. peaking 0 dB at every
-       corner. ``make ntr-sweep`` (sweeps/ntr_sweep.txt): at half C_ntr the
-       margin is 13.8 dB worst; at twice C_ntr it is 3.1 dB at ss_cold and the
-       CMFB margin 43.8 degrees at ff_cold, both missed, so the drawn C_ntr
-       must stay well below twice its value.
+     - tia_stability row: 8.76 dB worst (ss_cold), met. peaking 0 dB at every
+       corner. ``make ntr-sweep`` (sweeps/ntr_sweep.txt, schematic): at half
+       C_ntr the margin is 13.8 dB worst; at twice C_ntr it is 3.1 dB at
+       ss_cold, below the limit, so the drawn C_ntr must stay well below
+       twice its value (case D3). The CMFB margin holds at 48.9 degrees even
+       then.
    * - R9
      - With nc_en low r_out rises 1.8 times, and neither the CMFB margin nor
        the neutralising loop was run in that state.
      - medium
      - Both states print under the same figure names; the CMFB amplifier has
-       lvt loads, a 20 uA tail and 10 pF compensation for the NC-off r_out.
-     - cmfb_stability row: 49.5 degrees worst (ff_cold, NC off), met. The
-       neutralising loop has more margin with NC off (13.1 to 18.0 dB), not
+       lvt loads, a 20 uA tail and 13.6 pF compensation for the NC-off r_out
+       (case D4).
+     - cmfb_stability row: 51.8 degrees worst (ff_cold, NC off), met. The
+       neutralising loop has more margin with NC off (13.8 to 18.5 dB), not
        less as the finding expected.
    * - R10
      - Forty equal-phase tones at -50 dBm overload the outputs, and a
@@ -106,7 +115,7 @@ netlists at the four locked corners, unless the last column names another run.
      - medium
      - Schroeder phases, -65 dBm per tone, peaking taken over the in-band
        points with 10 MHz included.
-     - if_bandwidth: 157.9 MHz worst (ss_hot). if_flatness: 0 dB at every
+     - if_bandwidth: 138.0 MHz worst (ss_hot). if_flatness: 0 dB at every
        corner. Measurement tests cover a drooping response (exactly 0 dB).
    * - R11
      - A settling figure whose final values come from the same short run
@@ -114,15 +123,17 @@ netlists at the four locked corners, unless the last column names another run.
      - medium
      - Final values from a separate operating point, whose supply current is
        itself held to the static budget, and a 62 us run.
-     - startup row met; startup_reference_current row: 7.37 to 8.31 mA
-       against 6.0 to 11.1 mA, met.
+     - startup row met; startup_reference_current row: 7.33 to 8.35 mA
+       against 6.0 to 11.1 mA, met. The enable-edge and supply-loss benches
+       (cases V2, V3) are judged the same way.
    * - R12
      - The CPU budget left out the planted faults' reruns and the start-up
        run.
      - medium
      - Faults aimed at function_typical at tt, start-up with the LO at rest.
-     - The whole sign-off run, fault included, took 4 min 23 s on 8 cores
-       (23.7 CPU-minutes).
+     - ``signoff run signoff/devmfrx.toml``, fault included, took 10 min
+       49 s on 8 cores (54 CPU-minutes) with the extracted TIA, and
+       ``signoff run signoff/devmfrx_tia.toml`` 16 s.
    * - R13
      - A DC sweep of the TIA cannot see the AC-coupled auxiliary path, so a
        model fitted to it misses gain and IIP3.
@@ -138,11 +149,12 @@ netlists at the four locked corners, unless the last column names another run.
      - The datasheet gives 1 MHz as the lowest IF, and two rows of the
        project's own hold it: NF at 1 MHz and gain droop at 1 MHz. R_g went
        from 0.45 and 0.33 Mohm to 3.6 and 2.6 Mohm, eight times, which
-       lowers the gate resistors' noise eight times, and a power-up pulse
-       bypasses R_g for about 5 us so the start-up limit still holds. The
-       cost is about 25 mm of res_high_po for each TIA. The suggested 2.5e-15
+       lowers the gate resistors' noise eight times, and a pulse bypasses
+       R_g for 8.6 to 12 us after power-up so the start-up limit still
+       holds. The cost is 12.4 mm of res_high_po 0.35 um wide for each TIA
+       (case V4). The suggested 2.5e-15
        s F (0.1 added to F at 1 MHz) was not needed for 6.5 dB.
-     - low_if_nf: 6.24 dB at ss_hot, 5.23 dB at tt (9.15 and 7.51 dB before
+     - low_if_nf: 6.22 dB at ss_hot, 5.20 dB at tt (9.15 and 7.51 dB before
        the change), met. low_if_droop: within 0.02 dB, met.
        power_up_bypass and startup rows met.
 
@@ -151,3 +163,120 @@ term is R_sb^2/(4 R_s R_sink) rather than 4 R_s/R_sink, which is why the sink
 is 2.7 kohm and the main-path current 0.15 mA. The NF estimate assumes ideal
 25% commutation, so it cannot see LO gaps or overlap; the conversion bench
 prints both.
+
+Review of the landed receiver and of the layout plan
+----------------------------------------------------
+
+The first landed receiver was then read as at a design review, from its
+netlists, its conversion waveforms and a set of runs outside the project's
+benches, and the layout plan was read against the TIA netlist, the benches and
+the kit's Magic generators. The table below keeps those cases in the same form.
+Extracted figures are from ``signoff run signoff/devmfrx.toml`` as above, and
+the schematic figures from ``signoff sim signoff/devmfrx.toml ... --schematic``
+on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and result so far
+   * - V1
+     - The conversion run's operating point is taken with the LO at rest, so
+       the mixer's common node floats near 0.1 V, and the output common mode
+       was still rising by 30 to 47 mV across the measured IF period.
+     - medium
+     - The record starts at 300 ns instead of 100 ns, in the conversion and
+       the bandwidth benches alike. The drift across the record (the common
+       mode's mean over the last tenth less the first tenth, worse of I and
+       Q) is printed as cm_drift_mv.
+     - conversion_settled row (at most 2 mV): 0.96 mV worst (ss_cold,
+       0.5 GHz), met at every corner. On the schematic at tt, image rejection
+       rose from 86.8 to 109.2 dB and gain moved by less than 0.01 dB.
+   * - V2
+     - With nc_en low the auxiliary gates follow their clamped bias lines.
+       When nc_en rises they return through R_g and C_c alone, because the
+       bypass pulse fires only at power-up.
+     - high
+     - An nfet empties the power-up ramp capacitor while nc_en is low, and
+       the pulse chain ends in a NOR with nc_en_b, so the bypass fires on the
+       enable edge.
+     - enable_edge bench, enable_settling row (at most 30 us): 1.4 to 2.0 us,
+       met (145 to 261 us before the change, schematic).
+   * - V3
+     - The ramp capacitor discharges only through a junction, so a short loss
+       of supply or a dip to half supply does not re-arm the pulse, and the
+       receiver took up to 146 us to settle.
+     - high
+     - A supply detector (a pfet with its gate at vss against a 0.6 uA
+       mirror of ibias, and an lvt inverter) empties the ramp while vdd is
+       below 1.20 to 1.35 V (a DC sweep of the bias block alone, made
+       outside the project's benches).
+     - supply_loss bench at three cases (0 V for 1 us and 10 us, half
+       supply for 10 us), supply_loss_settling row: 0.52 to 4.34 us, met, the
+       bypass firing in every case. At the crossings 0.31 to 1.17 us.
+   * - V4
+     - The review table gave about 25 mm of res_high_po for each TIA, and a
+       failure note blamed binning by total width for a model abort.
+     - low
+     - The four gate resistors hold 2 x (3584 + 2624) um, 12.4 mm a TIA, and
+       are drawn as 12,416 um of 0.35 um poly in four meanders. The abort was
+       reproduced only without ``ngbehavior=hsa``; under ``hsa`` the device
+       runs, so its cause in the sizing run is unknown.
+     - doc/failures.rst; LVS of the drawn TIA.
+   * - D1
+     - The TIA's resistors used the generic res_high_po model, while Magic
+       extracts drawn resistors under their width-specific names, and the kit
+       draws no 1 um or 2 um resistor.
+     - high
+     - Every resistor takes a kit width (0.35, 1.41 or 2.85 um) and its
+       width-specific model, with the length resized to keep its value. In
+       the models that the sign-off loads the generic and width-specific
+       models give the same value (100.5 kohm for 100 um at 0.35 um, tt), so
+       the 13% difference seen elsewhere did not appear here.
+     - lvs of signoff/devmfrx_tia.toml: match. Every row rerun on the
+       schematic and met.
+   * - D2
+     - The noise bench read device noise by inner instance names, which
+       extraction renumbers, so every NF row would fail on the extracted TIA.
+     - high
+     - The locked NF figures use only the bench's own source resistors. The
+       per-device shares come from a separate schematic bench,
+       ``make noise-shares``, recorded in sweeps/noise_shares.txt.
+     - nf, nf_mismatch, nf_rise_without_cancellation, low_if_nf and
+       low_if_droop rows run on the extracted TIA: 4.86 dB, 40 of 40, 4.57 dB,
+       6.22 dB and 0.02 dB worst, all met.
+   * - D3
+     - The neutralising loop has about 2.3 dB of margin to spare, some 60 fF
+       of extra coupling from an output to the other half, and a strap across
+       the other half's capacitors would add 13 to 20 fF.
+     - high
+     - Each half's C_c units sit over its own half, both C_ntr sit on the
+       axis, and the outputs never cross each other or run beside the other
+       half's baseband, neutralising or auxiliary-gate nets.
+     - output_coupling row of signoff/devmfrx_tia.toml (at most 20 fF):
+       9.69 fF, all of it Magic's met3 to met4 overlap under the C_ntr unit
+       itself; routes add under 0.01 fF. tia_stability on the drawn TIA alone:
+       8.62 dB worst (ss_cold), met.
+   * - D4
+     - The CMFB margin (49.5 degrees, ff_cold, NC off) was taken with bare
+       outputs, and the drawn wiring could take its spare.
+     - medium
+     - Before drawing, 50 fF on each output and 15 fF on the mirror node
+       gave 48.4 degrees. The first extracted TIA gave 46.1 degrees, because
+       each output carries 119 fF of drawn wiring, so the compensation went
+       from 6 to 8 MIM units (10.2 to 13.6 pF).
+     - cmfb_stability row: 51.8 degrees worst (ff_cold, NC off), extracted,
+       and 55.1 degrees on the schematic, met.
+
+Two findings went beyond the review. The drawn TIA's own stability row is
+judged on the TIA alone, with its four bias currents from the testbench,
+because every cell that a configuration of kind analog simulates must be
+drawn and the bias block is not. That bench gives the same margins as the
+receiver's within 0.35 dB and 0.7 degrees. Magic also counts the met3 to met4
+overlap inside every MIM unit as wiring capacitance, about 4.5% of each
+capacitor and 2.6 pF of the cell's 3.75 pF, so the extracted figures carry
+that small excess.
