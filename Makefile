@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff check conversion ntr-sweep noise-shares plots clean
+.PHONY: all netlists test signoff check conversion ntr-sweep schematic-run noise-shares plots clean
 
 all: netlists
 
@@ -59,6 +59,13 @@ ntr-sweep: netlists
 	    signoff sim signoff/devmfrx.toml stability --schematic -D netlists=build/ntr_$$scale \
 	        --out build/ntr_$$scale/sim 2>&1 | grep -v '^Not a sign-off'; \
 	done; } | tee sweeps/ntr_sweep.txt
+
+# ---- every receiver bench on the schematic, outside CI ----------------------
+# The datasheet sets these figures beside the extracted ones of make check.
+RECEIVER_BENCHES := conversion bandwidth noise stability startup enable_edge supply_loss
+
+schematic-run: netlists
+	signoff sim signoff/devmfrx.toml $(RECEIVER_BENCHES) --schematic --out build/schematic
 
 # ---- noise shares by device, schematic, outside CI -------------------------
 # The shares read devices by their schematic names, which extraction renumbers.

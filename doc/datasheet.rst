@@ -43,8 +43,14 @@ five-transistor amplifier drive the output sinks (M5), which carry the main
 path's DC current, so the output common mode holds whether or not the
 auxiliary path is biased. The auxiliary gates are biased through large
 resistors, which keep their noise low down to 1 MHz IF, and a pulse from the
-bias block bypasses those resistors for the first 5 us after power-up, so the
-gates settle at once. Nothing is trimmed.
+bias block bypasses those resistors for about 10 us after power-up, after
+nc_en rises and after any loss or dip of the supply, so the gates settle at
+once. Nothing is trimmed.
+
+The I-channel TIA is drawn in Magic (Section 8), and its extracted netlist
+stands in for both TIAs in the sign-off run, from which Sections 4 to 7 take
+their figures unless they name another run. The mixer, the LO buffers and the
+bias block are simulated from their schematics with estimated wire loads.
 
 2. Ports
 --------
@@ -126,8 +132,8 @@ in Sections 4 to 7.
      - M1, nfet_01v8_lvt
      - W 75 um, L 0.25 um, 0.15 mA, gm1 + gmb about 3.3 mS
    * -
-     - Sink R1, res_high_po
-     - 2.7 kohm, baseband node near 0.4 V
+     - Sink R1, res_high_po_2p85
+     - 2.7 kohm (L 22.6 um), baseband node near 0.4 V
    * -
      - M3 / M4, pfet_01v8_lvt
      - W 24 / 96 um, L 0.5 um (N = 4)
@@ -136,36 +142,54 @@ in Sections 4 to 7.
      - nfet_01v8_lvt W 84 um and pfet_01v8 W 300 um, L 0.25 um, about
        1.3 mA, gm2 about 27 mS at tt
    * -
-     - C_c / R_g
-     - 9 pF / 3.6 Mohm (nfet gate), 12.85 pF / 2.6 Mohm (pfet gate), each
-       R_g bypassed at power-up by an nfet_01v8 of W 1 um
+     - C_c, cap_mim_m3_1
+     - 5 units of 30 x 30 um (9.1 pF, nfet gate) and 7 units (12.7 pF, pfet
+       gate) per half
+   * -
+     - R_g, res_high_po_0p35
+     - 3.6 Mohm (L 3584 um, nfet gate) and 2.6 Mohm (L 2624 um, pfet gate),
+       each bypassed by an nfet_01v8 of W 1 um while settle is high
    * -
      - C_ntr
-     - 0.206 pF, from each output to the other half's baseband node
+     - 0.206 pF (10 x 10 um), from each output to the other half's baseband
+       node
    * -
      - CM sense, CMFB
-     - 2 x 2.3 kohm; nfet_01v8_lvt pair with pfet_01v8_lvt load, 20 uA tail,
-       10 pF compensation, vdd/2 reference divider
+     - 2 x 2.3 kohm (res_high_po_1p41); nfet_01v8_lvt pair with
+       pfet_01v8_lvt load, 20 uA tail, 13.6 pF compensation (8 units of
+       29 x 29 um), vdd/2 reference divider
    * - devmfrx_bias
      - Mirrors of ibias
      - 20 uA to each common-gate replica and CMFB tail, 40 uA to each
        auxiliary bias diode, gated by nc_en
    * -
-     - Power-up pulse
-     - 0.5 uA into a 5 pF MIM capacitor and three inverters; the output
-       (settle) is high from power-up until the capacitor reaches the first
-       inverter's threshold
+     - Bypass pulse
+     - 0.25 uA into a 5 pF MIM capacitor, two inverters and a NOR with
+       nc_en_b; settle is high until the capacitor reaches the first
+       inverter's threshold, 8.6 to 12 us
+   * -
+     - Re-arm
+     - an nfet empties the capacitor while nc_en is low; a supply detector
+       (pfet_01v8 with its gate at vss against a 0.6 uA mirror of ibias)
+       empties it while vdd is below 1.20 to 1.35 V
+
+Every resistor is drawn at one of the kit's widths and simulated with that
+width's model, because Magic extracts a drawn resistor under its width's name.
+A meander's schematic length is the length Magic extracts from the kit's
+generator, which is slightly shorter than the generator's own total.
 
 With nc_en low the bias block stops both auxiliary currents and clamps the
 nfet gate bias to vss and the pfet gate bias to vdd, so the auxiliary pair is
-off. The power-up pulse is re-armed only by a discharged capacitor, so it
-acts at power-up and not when nc_en is toggled later.
+off, and settle stays low so the gate resistors stay in the noise path as
+with NC on. When nc_en rises, or when the supply returns from below the
+detector's trip voltage, the capacitor starts from empty and the pulse fires
+in full. The detector adds 0.8 to 0.9 uA of static current.
 
 4. Operating point
 ------------------
 
 The operating point below is the separate operating point of the start-up
-bench (``signoff run``, schematic, LO at rest).
+bench (``signoff run signoff/devmfrx.toml``, extracted TIA, LO at rest).
 
 .. list-table::
    :header-rows: 1
@@ -179,35 +203,41 @@ bench (``signoff run``, schematic, LO at rest).
    * - tt (1.8 V, 27 C)
      - 0.390
      - 0.901
-     - 0.716
-     - 0.748
+     - 0.714
+     - 0.750
      - 8.17
    * - ss_hot (1.62 V, 85 C)
      - 0.332
-     - 0.818
-     - 0.729
-     - 0.636
-     - 7.96
+     - 0.819
+     - 0.728
+     - 0.637
+     - 7.93
    * - ss_cold (1.62 V, -40 C)
      - 0.394
      - 0.816
-     - 0.765
-     - 0.430
-     - 7.37
+     - 0.764
+     - 0.431
+     - 7.33
    * - ff_cold (1.98 V, -40 C)
      - 0.443
      - 0.987
-     - 0.708
-     - 0.851
-     - 8.31
+     - 0.707
+     - 0.852
+     - 8.35
 
 5. Performance
 --------------
 
-The table below gives every row of the specification at each corner. All
-figures are from ``signoff run signoff/devmfrx.toml`` on the schematic
-netlists, with the estimated wire loads of the top level. No layout is drawn
-yet, so no figure is extracted.
+5.1 Every row at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives every row of the specification and of the project at
+each corner. All figures are from ``signoff run signoff/devmfrx.toml``
+(``make check``) with the extracted netlist of the drawn I-channel TIA in both
+channels and the other blocks from their schematics with the estimated wire
+loads of the top level. The sign-off prints these rows as met on the
+schematic, because the mixer, the LO buffers and the bias block are not drawn.
+Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml.
 
 .. list-table::
    :header-rows: 1
@@ -220,34 +250,34 @@ yet, so no figure is extracted.
      - ff_cold
      - Limit
    * - Conversion gain, 0.5 GHz LO (dB)
-     - 33.39
-     - 31.65
-     - 33.76
-     - 34.30
+     - 33.37
+     - 31.63
+     - 33.69
+     - 34.31
      - at least 26
    * - Conversion gain, 1 GHz LO (dB)
-     - 33.78
-     - 31.86
-     - 33.81
+     - 33.74
+     - 31.81
+     - 33.73
      - 34.85
      - at least 26
    * - S11, 0.5 GHz LO (dB)
-     - -11.68
-     - -10.06
-     - -11.77
-     - -12.83
+     - -11.70
+     - -10.09
+     - -11.78
+     - -12.81
      - at most -8
    * - S11, 1 GHz LO (dB)
      - -12.41
      - -10.28
-     - -11.57
-     - -13.71
+     - -11.58
+     - -13.68
      - at most -8
    * - IF bandwidth, 1 GHz LO (MHz)
-     - 170.3
-     - 157.9
-     - 167.8
-     - 187.4
+     - 148.2
+     - 138.0
+     - 146.8
+     - 164.1
      - at least 50
    * - In-band peaking (dB)
      - 0
@@ -257,15 +287,15 @@ yet, so no figure is extracted.
      - at most 2
    * - Estimated DSB NF, 10 MHz IF (dB)
      - 3.95
-     - 4.84
-     - 3.60
-     - 3.08
+     - 4.86
+     - 3.62
+     - 3.07
      - at most 6.5
    * - Estimated DSB NF, 1 MHz IF (dB)
-     - 5.23
-     - 6.24
-     - 4.84
-     - 4.29
+     - 5.20
+     - 6.22
+     - 4.86
+     - 4.25
      - at most 6.5 (own row)
    * - Mismatch samples with NF at most 7 dB
      - 40 of 40
@@ -274,58 +304,192 @@ yet, so no figure is extracted.
      - 40 of 40
      - at least 95%
    * - NF rise with nc_en low (dB)
-     - 4.55
-     - 5.08
-     - 4.05
-     - 3.88
+     - 4.57
+     - 5.10
+     - 4.06
+     - 3.92
      - at least 2 (tt)
    * - Image rejection, 1 GHz LO (dB)
-     - 86.8
-     - 65.8
-     - 79.6
-     - 75.0
+     - 106.5
+     - 99.4
+     - 106.1
+     - 107.8
      - at least 30
    * - Power at 1 GHz LO (mW)
-     - 18.08
-     - 15.61
-     - 14.49
-     - 20.54
+     - 18.09
+     - 15.56
+     - 14.44
+     - 20.65
      - at most 24 (tt)
+   * - Output CM drift across the conversion record, worse LO (mV)
+     - 0.62
+     - 0.45
+     - 0.96
+     - 0.79
+     - at most 2 (own row)
    * - Neutralising loop margin, worse of NC on and off (dB)
-     - 10.1
-     - 12.1
-     - 8.3
-     - 8.6
+     - 10.45
+     - 12.46
+     - 8.76
+     - 8.92
      - at least 6
    * - CMFB phase margin, worse of NC on and off (deg)
-     - 52.3
-     - 59.1
-     - 52.8
-     - 49.5
+     - 54.5
+     - 61.0
+     - 55.2
+     - 51.8
      - at least 45
    * - Settling after power-up (us)
-     - 0.60
-     - 0.55
-     - 0.69
-     - 0.71
+     - 0.73
+     - 0.76
+     - 0.95
+     - 0.89
      - at most 30
    * - End of the power-up bypass (us)
-     - 4.98
-     - 4.35
-     - 5.09
-     - 5.59
+     - 10.23
+     - 8.55
+     - 11.03
+     - 12.04
      - 2 to 25 (own row)
+   * - Settling after nc_en rises (us)
+     - 1.63
+     - 2.00
+     - 1.80
+     - 1.42
+     - at most 30 (own row)
+   * - Settling after a supply loss, worst of three cases (us)
+     - 0.83
+     - 0.98
+     - 4.34
+     - 0.80
+     - at most 30 (own row)
 
 Image rejection is the nominal figure with no mismatch; the mismatch run
 samples the noise bench only. The power figures at ss_hot, ss_cold and ff_cold
-are printed for information, since the limit applies at tt. Rows marked "own
-row" are the project's own, kept in signoff/devmfrx.toml.
+are printed for information, since the limit applies at tt. The model row
+(model_agreement) is not built yet and is listed in signoff/pending.
 
 .. figure:: if_response.png
 
    Conversion gain from the RF pin to the I output against IF, 1 GHz LO, at
-   the four corners (bandwidth bench of ``signoff run``, schematic; made by
-   ``make plots``).
+   the four corners (bandwidth bench of ``signoff run``, extracted TIA; made
+   by ``make plots``).
+
+5.2 Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below sets each row beside its value with the TIA from its
+schematic, as schematic / extracted. The schematic figures are from
+``make schematic-run`` (``signoff sim ... --schematic``) on the same netlists,
+and the extracted ones from Section 5.1. The drawn wiring adds about 120 fF to
+each TIA output, which costs 20 to 23 MHz of IF bandwidth and 3 to 4 degrees of
+CMFB margin, while the neutralising loop's margin is 0.35 to 0.5 dB larger.
+Gain, S11 and NF move by less than 0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain, 0.5 GHz LO (dB)
+     - 33.39 / 33.37
+     - 31.67 / 31.63
+     - 33.76 / 33.69
+     - 34.29 / 34.31
+   * - Gain, 1 GHz LO (dB)
+     - 33.78 / 33.74
+     - 31.88 / 31.81
+     - 33.81 / 33.73
+     - 34.84 / 34.85
+   * - S11, 0.5 GHz LO (dB)
+     - -11.68 / -11.70
+     - -10.06 / -10.09
+     - -11.78 / -11.78
+     - -12.83 / -12.81
+   * - S11, 1 GHz LO (dB)
+     - -12.41 / -12.41
+     - -10.27 / -10.28
+     - -11.57 / -11.58
+     - -13.71 / -13.68
+   * - IF bandwidth (MHz)
+     - 170.3 / 148.2
+     - 158.1 / 138.0
+     - 167.6 / 146.8
+     - 187.4 / 164.1
+   * - In-band peaking (dB)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - NF, 10 MHz IF (dB)
+     - 3.95 / 3.95
+     - 4.84 / 4.86
+     - 3.60 / 3.62
+     - 3.08 / 3.07
+   * - NF, 1 MHz IF (dB)
+     - 5.23 / 5.20
+     - 6.24 / 6.22
+     - 4.84 / 4.86
+     - 4.29 / 4.25
+   * - Mismatch samples with NF at most 7 dB
+     - 40 / 40
+     - 40 / 40
+     - 40 / 40
+     - 40 / 40
+   * - NF rise with nc_en low (dB)
+     - 4.55 / 4.57
+     - 5.09 / 5.10
+     - 4.05 / 4.06
+     - 3.88 / 3.92
+   * - Image rejection, 1 GHz LO (dB)
+     - 108.5 / 106.5
+     - 104.2 / 99.4
+     - 111.4 / 106.1
+     - 120.6 / 107.8
+   * - Power at 1 GHz LO (mW)
+     - 18.09 / 18.09
+     - (tt row)
+     - (tt row)
+     - (tt row)
+   * - Output CM drift, worse LO (mV)
+     - 0.55 / 0.62
+     - 0.38 / 0.45
+     - 0.92 / 0.96
+     - 0.72 / 0.79
+   * - Neutralising loop margin (dB)
+     - 10.07 / 10.45
+     - 12.10 / 12.46
+     - 8.27 / 8.76
+     - 8.57 / 8.92
+   * - CMFB phase margin (deg)
+     - 58.0 / 54.5
+     - 64.6 / 61.0
+     - 58.5 / 55.2
+     - 55.1 / 51.8
+   * - Settling after power-up (us)
+     - 0.69 / 0.73
+     - 0.72 / 0.76
+     - 0.91 / 0.95
+     - 0.84 / 0.89
+   * - End of the power-up bypass (us)
+     - 10.24 / 10.23
+     - 8.55 / 8.55
+     - 11.03 / 11.03
+     - 12.04 / 12.04
+   * - Settling after nc_en rises (us)
+     - 1.57 / 1.63
+     - 1.90 / 2.00
+     - 1.77 / 1.80
+     - 1.38 / 1.42
+   * - Settling after a supply loss, worst case (us)
+     - 0.85 / 0.83
+     - 0.96 / 0.98
+     - 4.22 / 4.34
+     - 0.81 / 0.80
 
 6. Noise
 --------
@@ -334,15 +498,18 @@ The noise figure is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The noise bench drives the
 TIA from the mixer's on-state equivalent source at each input (4 R_s at 290 K
 in series with four switch transistors of the mixer's own size, with C_N) and
-runs .noise at 10 MHz. The DSB figure is 10 log10(F_bb) + 10 log10(pi^2/8),
-the second term being the harmonic-folding excess of an ideal 25% mixer
-(0.91 dB). It assumes ideal commutation, so it cannot see LO gaps or overlap.
-The conversion bench prints both: the switches conduct for 22.9% of the period
-at ss_cold (against a model threshold of 0.86 V at the baseband level) and
-adjacent phases overlap for 0.46% at ff_cold, both at 1 GHz.
+runs .noise at 1 and 10 MHz. The DSB figure is
+10 log10(F_bb) + 10 log10(pi^2/8), the second term being the harmonic-folding
+excess of an ideal 25% mixer (0.91 dB). It assumes ideal commutation, so it
+cannot see LO gaps or overlap. The conversion bench prints both: the switches
+conduct for 22.9% of the period at ss_cold (against a model threshold of
+0.86 V at the baseband level) and adjacent phases overlap for 0.46% at
+ff_cold, both at 1 GHz. The locked NF rows read only the bench's own source
+resistors, so they run on the extracted TIA as on the schematic.
 
-The shares of the output noise at 10 MHz with nc_en high are listed below
-(noise bench of ``signoff run``, schematic).
+The shares of the output noise at 10 MHz with nc_en high are listed below.
+They are read by the schematic's device names, which extraction renumbers, so
+they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
 
 .. list-table::
    :header-rows: 1
@@ -378,18 +545,17 @@ The shares of the output noise at 10 MHz with nc_en high are listed below
 .. figure:: noise_shares.png
 
    Shares of the output noise at 10 MHz by device group at the four corners
-   (noise bench of ``signoff run``, schematic; made by ``make plots``).
+   (``make noise-shares``, schematic; made by ``make plots``).
 
 The auxiliary path is AC coupled, with a high-pass corner near 4 kHz set by
 R_g and C_c with the gate's own capacitance. The lowest IF given for this
-receiver is 1 MHz. There the gain is within 0.02 dB of its 10 MHz value, and
-the estimated NF is 5.23 dB at tt and 6.24 dB at ss_hot (rows low_if_droop
-and low_if_nf). Below 10 MHz the gate resistors' noise referred to the
-baseband node rises as 1/f^2 and falls as 1/(R_g C_c^2), which is why R_g is
-3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz was
-9.15 dB at ss_hot. Each R_g is a meander of res_high_po 0.35 um wide and 2.6
-to 3.6 mm long, about 25 mm of poly for each TIA, which the layout must make
-room for.
+receiver is 1 MHz. There the gain is within 0.03 dB of its 10 MHz value, and
+the estimated NF is 5.20 dB at tt and 6.22 dB at ss_hot (rows low_if_droop
+and low_if_nf, extracted TIA). Below 10 MHz the gate resistors' noise referred
+to the baseband node rises as 1/f^2 and falls as 1/(R_g C_c^2), which is why
+R_g is 3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz
+was 9.15 dB at ss_hot. The four gate resistors of a TIA hold 12.4 mm of
+res_high_po 0.35 um wide, drawn as four meanders under the capacitor field.
 
 7. Stability and start-up
 -------------------------
@@ -397,31 +563,130 @@ room for.
 The stability bench breaks each loop with a Tian probe on a bare TIA with the
 mixer's on-state source and its load: the neutralising loop differentially at
 nt_p and nt_n, and the CMFB loop between cms and cmi. Both loops are run with
-nc_en high and low. In the records of ``signoff run`` the neutralising loop
-gain is positive feedback that peaks at 138 to 158 MHz, with a magnitude of
-0.25 to 0.39 with NC on. Its margin below unity is least at ss_cold (8.3 dB),
-and it is 5 to 6 dB larger with the auxiliary path off, because the loop then
-has less gain. The CMFB loop crosses unity once, at 4.4 to 5.8 MHz with NC on
-and 14.5 to 20.9 MHz with NC off, where its phase margin is least
-(49.5 degrees at ff_cold).
+nc_en high and low. In the receiver's configuration the TIA takes its bias
+from the bias block's schematic. The neutralising loop gain is positive
+feedback, and its margin below unity is least at ss_cold (8.76 dB, extracted), 5 to 6 dB larger with the auxiliary
+path off, because the loop then has less gain. The CMFB loop crosses unity
+once, and its phase margin is least with NC off at ff_cold (51.8 degrees,
+extracted), where the output common-mode pole is lowest.
 
-``make ntr-sweep`` runs the stability bench with C_ntr at half and twice its
-value (sweeps/ntr_sweep.txt). At half C_ntr the neutralising margin is at
-least 13.8 dB. At twice C_ntr it falls to 3.1 dB at ss_cold and the CMFB phase
-margin to 43.8 degrees at ff_cold, both below their limits, so the drawn C_ntr
-and its wiring must stay well below twice 0.206 pF.
+``make ntr-sweep`` runs the stability bench on the schematic with C_ntr at half
+and twice its value (sweeps/ntr_sweep.txt). At half C_ntr the neutralising
+margin is at least 13.8 dB. At twice C_ntr it falls to 3.1 dB at ss_cold,
+below its limit, while the CMFB margin holds at 48.9 degrees, so the drawn
+C_ntr and its wiring must stay well below twice 0.206 pF (Section 8).
 
 The start-up bench ramps every supply and the reference current from 0 in
 200 ns with the LO held low, and times the last excursion of the output common
 modes, the baseband nodes, the eight auxiliary gate voltages and the supply
 current beyond 2% of their values in a separate operating point. The gate
 resistors alone would give time constants near 36 us, beyond the 30 us limit,
-so the bias block holds them bypassed by nfet switches of W 1 um for 4.4 to
-5.6 us after power-up. Every monitored signal then settles within 0.71 us of the
-supply reaching 90%, and the release of the bypass moves none of them by 2%.
+so the bias block holds them bypassed for 8.6 to 12 us after power-up. Every
+monitored signal then settles within 0.95 us of the supply reaching 90%.
 
-8. Changes from the 65 nm design
---------------------------------
+The same judgement is made after two other events. The enable-edge bench holds
+nc_en low, so the auxiliary gates sit at their clamped levels, then raises it
+through its 1 kohm source; the receiver settles within 2.0 us of the edge. The
+supply-loss bench takes vdd and vddlo to 0 V for 1 us and for 10 us, and to
+half supply for 10 us, with ibias and nc_en held up; the bypass fires in every
+case and the receiver settles within 4.34 us of the supply returning to 90%
+(ss_cold, where the W 1 um bypass switch has the least gate drive). A supply
+return faster than about 50 ns, which would leave the detector too little
+time to empty the capacitor, was not run.
+
+8. Layout
+---------
+
+The I-channel TIA is drawn by one Magic Tcl script (layout/devmfrx_tia.tcl,
+``make layout``) that places the kit's device generators and wires them
+explicitly. The two half circuits are mirror images about one vertical axis.
+M1P, M1N and the replica M1R form a two-row common-centroid quad with end
+dummies, each M3/M4 mirror is one 22-finger row with M3's fingers among M4's
+and a dummy at each end, and the CMFB pair and its loads are interleaved with
+dummies. Each half's coupling capacitors sit over its own half, the two C_ntr
+sit on the axis, and the outputs never cross each other or run beside the
+other half's baseband, neutralising or auxiliary-gate nets. CCMP fills the
+centre of the capacitor field, and CREF and CCG sit in the lower corners. Every
+device has its own guard ring, and the core has a substrate ring.
+
+The figures below are from ``signoff run signoff/devmfrx_tia.toml``, which
+also runs DRC (KLayout and Magic, no violation), LVS (match) and C-only
+extraction, and catches the planted layout fault (a mirror drain left
+unconnected).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 51,497 um2 (273.9 x 188.1 um)
+   * - Wiring capacitance
+     - 3,750 fF, of which about 2.6 pF is Magic's met3 to met4 overlap inside
+       the MIM units
+   * - Output coupling to the other half (own row, at most 20 fF)
+     - 9.69 fF
+   * - Neutralising loop margin, drawn TIA alone, worst (at least 6 dB)
+     - 8.62 dB (ss_cold)
+
+The drawn TIA's own row is judged on the TIA alone, with its four bias
+currents from the testbench at the bias block's nominal values, because the
+bias block is not drawn; its margins agree with the receiver's within 0.35 dB.
+The 9.69 fF of output coupling is the met3 to met4 overlap under the other
+half's C_ntr unit itself, and the routes add under 0.01 fF. Magic counts that
+overlap inside every MIM unit, about 4.5% of each capacitor, so the extracted
+figures carry that small excess.
+
+.. figure:: devmfrx_tia_layout.png
+
+   The drawn I-channel TIA (``make layout-png`` from the GDS of
+   ``make layout``). The capacitor field is at the top, the half circuits
+   below it on either side of the axis.
+
+9. Corner crossings
+-------------------
+
+Each block's shortest benches were run once, outside CI, at the crossings
+that the supply and temperature ranges allow and the locked corners do not
+cover (``make crossings``, sweeps/crossings.txt, schematic): ff at 1.62 V and
+85 C with low passives, ss at 1.98 V and -40 C with high passives, sf and fs at
+1.8 V and -40, 27 and 85 C, and tt with passives high and low. Conversion at
+both LOs, stability, noise, start-up, the enable edge and the three
+supply-loss cases meet every row there. The least margins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst at a crossing
+     - Where
+   * - Conversion gain (dB)
+     - 31.04
+     - ff, 1.62 V, 85 C, 0.5 GHz
+   * - S11 (dB)
+     - -10.38
+     - ff, 1.62 V, 85 C, 0.5 GHz
+   * - Estimated NF, 10 MHz and 1 MHz IF (dB)
+     - 4.57 and 5.90
+     - ff, 1.62 V, 85 C
+   * - Neutralising loop margin (dB)
+     - 7.82
+     - ss, 1.98 V, -40 C
+   * - CMFB phase margin (deg)
+     - 54.0
+     - fs, -40 C
+   * - Switch conduction and overlap (%)
+     - 24.2 and 0.47
+     - ff 1.62 V 85 C, and sf -40 C, 1 GHz
+   * - Settling after nc_en rises (us)
+     - 5.21
+     - fs, 85 C
+   * - End of the power-up bypass (us)
+     - 8.18 to 12.91
+     - ff 1.62 V 85 C to ss 1.98 V -40 C
+
+10. Changes from the 65 nm design
+---------------------------------
 
 The technique was ported from the 65 nm design of Wang et al. The changes
 below were made for SKY130, each with its reason.
@@ -452,6 +717,7 @@ below were made for SKY130, each with its reason.
    * - Neutralising capacitors
      - Two, 250 fF and 120 fF
      - One per half, 0.206 pF, sized for 6 dB of loop margin at every corner
+       and drawn on the symmetry axis
    * - Output common mode
      - Not described
      - Resistive sense and a five-transistor CMFB driving M5, because the
@@ -466,22 +732,32 @@ below were made for SKY130, each with its reason.
        generation is later work
    * - IF bandwidth
      - 220 MHz at 2 GHz LO
-     - 158 to 187 MHz at 1 GHz LO (schematic)
+     - 138 to 164 MHz at 1 GHz LO (extracted TIA)
+   * - Auxiliary gate bypass
+     - Not described
+     - A pulse at power-up, on the enable edge and after a supply loss,
+       because the gate resistors' 36 us time constant would otherwise set
+       the receiver's recovery
+   * - Passives
+     - Not given
+     - MIM arrays of 30 x 30 um units and resistors at the kit's drawn
+       widths, so that the layout matches the schematic by device name
 
-9. Verification and open items
-------------------------------
+11. Verification and open items
+-------------------------------
 
 The benches are plain ngspice decks run by ``signoff``, the project's
 sign-off command; only its last line SIGNOFF PASS is a sign-off. Each bench
 feeds the receiver through real source impedances (50 ohm RF, 100 ohm LO with
 50 ps edges, a 20 uA reference with 1 Mohm, nc_en through 1 kohm) and loads
 every output with 0.5 pF. Figures that ngspice cannot measure by itself (tone
-phasors, S11, image rejection, multi-tone bandwidth, loop gains, settling) are
-computed by the Python package in measure/, which has its own tests in tests/.
-One planted fault (tests/faults/swapped_lo_phases.patch) swaps two LO phases
-at the mixer and must fail the function_typical row; it does.
+phasors, S11, image rejection, common-mode drift, multi-tone bandwidth, loop
+gains, settling, output coupling) are computed by the Python package in
+measure/, which has its own tests in tests/. Two planted faults are caught:
+two LO phases swapped at the mixer fail the function_typical row, and a mirror
+drain left unconnected in the layout fails LVS.
 
 The items still open are kept in signoff/pending, which CI prints: the
-real-number model and its bench, the I-channel TIA layout with its extracted
-rows, the two planted faults that come with them, and the once-only corner
-crossing runs.
+real-number model, its bench and the model_agreement row, and the circuit
+fault that comes with the model. The mixer, the LO buffers and the bias block
+are not drawn, so their wiring is estimated.

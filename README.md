@@ -25,44 +25,54 @@ no LNA and no trimming. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The figures below are at the typical corner (tt, 1.8 V, 27 C). Gain, S11,
-image rejection and power come from `make conversion`, the rest from
-`make check` (`signoff run signoff/devmfrx.toml`). Every figure is from the
-schematic netlists with estimated wire loads; none is extracted yet, and the
-model is not built yet. The datasheet gives every corner.
+The figures below are at the typical corner (tt, 1.8 V, 27 C), from
+`make check` (`signoff run signoff/devmfrx.toml`), with the extracted netlist
+of the drawn I-channel TIA in both channels and the mixer, LO buffers and bias
+block from their schematics with estimated wire loads. The sign-off prints
+these rows as met on the schematic, because those three blocks are not drawn.
+The model is not built yet. The datasheet gives every corner and sets the
+schematic figures beside the extracted ones.
 
 | Figure | tt | Limit | Source |
 |---|---|---|---|
-| Conversion gain, 1 GHz LO, 10 MHz IF | 33.78 dB | at least 26 dB | conversion bench, schematic |
-| Conversion gain, 0.5 GHz LO | 33.39 dB | at least 26 dB | conversion bench, schematic |
-| S11, 1 GHz LO | -12.41 dB | at most -8 dB | conversion bench, schematic |
-| S11, 0.5 GHz LO | -11.68 dB | at most -8 dB | conversion bench, schematic |
-| Image rejection, 1 GHz LO | 86.8 dB | at least 30 dB | conversion bench, schematic |
-| Power including LO buffers, 1 GHz LO | 18.08 mW | at most 24 mW | conversion bench, schematic |
-| IF bandwidth, 1 GHz LO | 170.3 MHz | at least 50 MHz | bandwidth bench, schematic |
-| In-band peaking | 0 dB | at most 2 dB | bandwidth bench, schematic |
-| Estimated DSB NF, 10 MHz IF | 3.95 dB | at most 6.5 dB | noise bench, schematic |
-| Estimated DSB NF, 1 MHz IF | 5.23 dB | at most 6.5 dB (own row) | noise bench, schematic |
-| NF rise with nc_en low | 4.55 dB | at least 2 dB | noise bench, schematic |
-| Neutralising loop margin (NC on, off) | 10.1, 15.4 dB | at least 6 dB | stability bench, schematic |
-| CMFB phase margin (NC on, off) | 84.5, 52.3 deg | at least 45 deg | stability bench, schematic |
-| Settling after power-up | 0.60 us | at most 30 us | startup bench, schematic |
+| Conversion gain, 1 GHz LO, 10 MHz IF | 33.74 dB | at least 26 dB | conversion bench, extracted TIA |
+| Conversion gain, 0.5 GHz LO | 33.37 dB | at least 26 dB | conversion bench, extracted TIA |
+| S11, 1 GHz LO | -12.41 dB | at most -8 dB | conversion bench, extracted TIA |
+| S11, 0.5 GHz LO | -11.70 dB | at most -8 dB | conversion bench, extracted TIA |
+| Image rejection, 1 GHz LO | 106.5 dB | at least 30 dB | conversion bench, extracted TIA |
+| Power including LO buffers, 1 GHz LO | 18.09 mW | at most 24 mW | conversion bench, extracted TIA |
+| IF bandwidth, 1 GHz LO | 148.2 MHz | at least 50 MHz | bandwidth bench, extracted TIA |
+| In-band peaking | 0 dB | at most 2 dB | bandwidth bench, extracted TIA |
+| Estimated DSB NF, 10 MHz IF | 3.95 dB | at most 6.5 dB | noise bench, extracted TIA |
+| Estimated DSB NF, 1 MHz IF | 5.20 dB | at most 6.5 dB (own row) | noise bench, extracted TIA |
+| NF rise with nc_en low | 4.57 dB | at least 2 dB | noise bench, extracted TIA |
+| Neutralising loop margin (NC on, off) | 10.45, 15.98 dB | at least 6 dB | stability bench, extracted TIA |
+| CMFB phase margin (NC on, off) | 85.4, 54.5 deg | at least 45 deg | stability bench, extracted TIA |
+| Settling after power-up | 0.73 us | at most 30 us | startup bench, extracted TIA |
+| Settling after nc_en rises | 1.63 us | at most 30 us (own row) | enable_edge bench, extracted TIA |
+| Settling after a supply loss, worst case | 0.83 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
 | Model gain against transistors | not built | at most 1 dB | model bench |
+
+The drawn TIA (`signoff run signoff/devmfrx_tia.toml`) is 51,497 um2 with
+3,750 fF of extracted wiring capacitance, passes DRC and LVS, and keeps a
+neutralising loop margin of 8.62 dB at its worst corner on its own.
 
 ## Set-up
 
-The project needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3
-with the packages in requirements.txt, and `signoff`, the project's sign-off
-command. The main job, the conversion bench at the typical corner, prints gain,
-S11, image rejection and power:
+The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit
+under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and
+`signoff`, the project's sign-off command. `make layout` draws the TIA into
+build/layout. The main job, the conversion bench at the typical corner, prints
+gain, S11, image rejection and power:
 
 ```
 make conversion
 ```
 
-The tests, which are the CI check, build every netlist from its schematic, run
-the measurement tests and run `signoff run` whole on each configuration in
-signoff/, then print signoff/pending:
+The tests, which are the CI check, build every netlist from its schematic,
+draw the TIA, run the measurement tests and run `signoff run` whole on each
+configuration in signoff/ (the receiver and the drawn TIA), then print
+signoff/pending:
 
 ```
 make check
@@ -71,8 +81,9 @@ make check
 `signoff` judges what the project builds, and only the last line SIGNOFF PASS
 is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row and part of the specification not met
-or not built yet. `make ntr-sweep` and `make plots` are longer or optional runs
-outside CI; their results are recorded in sweeps/ and doc/.
+or not built yet. `make crossings`, `make schematic-run`, `make noise-shares`,
+`make ntr-sweep`, `make layout-png` and `make plots` are longer or optional
+runs outside CI; their results are recorded in sweeps/ and doc/.
 
 ## Contents
 
@@ -80,8 +91,10 @@ outside CI; their results are recorded in sweeps/ and doc/.
 |---|---|
 | xschem/ | Leaf cells: mixer, LO buffer, TIA, bias |
 | spice/devmfrx.spice | Top level with estimated wire loads |
-| benches/ | ngspice decks: conversion, bandwidth, noise, stability, startup |
+| layout/ | Magic Tcl script of the I-channel TIA and its PNG view |
+| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss |
 | measure/ | Measurement code run after the benches |
 | tests/ | Tests of the measurement code, test inputs and planted faults |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
+| sweeps/ | Runs outside CI and their records: crossings, C_ntr sweep, noise shares |
 | doc/ | Datasheet, design review, design failures, plots |
