@@ -9,28 +9,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devmfrx_meas.cli import format_figures  # noqa: E402
+from devmfrx_meas.cli import report  # noqa: E402
 from devmfrx_meas.errors import MeasureError  # noqa: E402
 
 
-def main(arguments):
-    try:
-        if len(arguments) > 1:
-            raise MeasureError("too many arguments, expected at most 1")
-        path = arguments[0] if arguments else os.environ.get("SIGNOFF_NETLIST")
-        if not path:
-            raise MeasureError("no netlist given and SIGNOFF_NETLIST is not set")
-        from devmfrx_meas.coupling import measure
-        lines = format_figures(measure(path))
-    except MeasureError as error:
-        print(f"coupling: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"coupling: crashed with {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
-    print("\n".join(lines))
-    return 0
+def compute(arguments):
+    if len(arguments) > 1:
+        raise MeasureError("too many arguments, expected at most 1")
+    path = arguments[0] if arguments else os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise MeasureError("no netlist given and SIGNOFF_NETLIST is not set")
+    from devmfrx_meas.coupling import measure
+    return measure(path)
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(report("coupling", lambda: compute(sys.argv[1:])))

@@ -42,15 +42,10 @@ def format_figures(figures):
     return lines
 
 
-def run(bench, file_names, arguments=None):
-    """Read, measure, and print every figure or none. Returns the exit code."""
-    arguments = sys.argv[1:] if arguments is None else arguments
+def report(bench, compute):
+    """Print every figure that compute returns, or one line of failure."""
     try:
-        paths = data_paths(arguments, file_names)
-        datafile = importlib.import_module(".datafile", __package__)
-        measurement = importlib.import_module(f".{bench}", __package__)
-        tables = [datafile.read_table(path) for path in paths]
-        lines = format_figures(measurement.measure(*tables))
+        lines = format_figures(compute())
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
@@ -59,3 +54,17 @@ def run(bench, file_names, arguments=None):
         return 2
     print("\n".join(lines))
     return 0
+
+
+def run(bench, file_names, arguments=None):
+    """Read, measure, and print every figure or none. Returns the exit code."""
+    arguments = sys.argv[1:] if arguments is None else arguments
+
+    def compute():
+        paths = data_paths(arguments, file_names)
+        datafile = importlib.import_module(".datafile", __package__)
+        measurement = importlib.import_module(f".{bench}", __package__)
+        tables = [datafile.read_table(path) for path in paths]
+        return measurement.measure(*tables)
+
+    return report(bench, compute)

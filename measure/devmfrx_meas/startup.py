@@ -119,6 +119,17 @@ def bypass_pulse(table, supply, start, name="vsettle"):
     return 0.0
 
 
+def recovery(table, op_table, edge, fraction):
+    """Settling from the last rise of edge, and the bypass pulse after it."""
+    start, settle_ns, point = settling(table, op_table, edge, fraction)
+    pulse = bypass_pulse(table, point["vsup"], start)
+    return [
+        ("settle_ns", settle_ns),
+        ("bypass_fired", float(pulse > 0)),
+        ("bypass_us", pulse * 1e6),
+    ]
+
+
 def measure(table, op_table):
     _, settle_ns, point = settling(table, op_table)
     return [
