@@ -51,6 +51,9 @@ The I-channel TIA is drawn in Magic (Section 8), and its extracted netlist
 stands in for both TIAs in the sign-off run, from which Sections 4 to 7 take
 their figures unless they name another run. The mixer, the LO buffers and the
 bias block are simulated from their schematics with estimated wire loads.
+A timed real-number SystemVerilog model of the receiver (Section 10) takes its
+parameters from block runs at each corner and matches the transistors' gain
+within 0.33 dB.
 
 2. Ports
 --------
@@ -237,11 +240,12 @@ each corner. All figures are from ``signoff run signoff/devmfrx.toml``
 channels and the other blocks from their schematics with the estimated wire
 loads of the top level. The sign-off prints these rows as met on the
 schematic, because the mixer, the LO buffers and the bias block are not drawn.
-Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml.
+Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml. The
+last column is the smallest distance to the limit over the corners and LOs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 12 12 12 18
+   :widths: 30 10 10 10 10 16 14
 
    * - Figure
      - tt
@@ -249,125 +253,196 @@ Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml.
      - ss_cold
      - ff_cold
      - Limit
+     - Worst margin
    * - Conversion gain, 0.5 GHz LO (dB)
      - 33.37
      - 31.63
      - 33.69
      - 34.31
      - at least 26
+     - 5.63
    * - Conversion gain, 1 GHz LO (dB)
      - 33.74
      - 31.81
      - 33.73
      - 34.85
      - at least 26
+     - 5.81
    * - S11, 0.5 GHz LO (dB)
      - -11.70
      - -10.09
      - -11.78
      - -12.81
      - at most -8
+     - 2.09
    * - S11, 1 GHz LO (dB)
      - -12.41
      - -10.28
      - -11.58
      - -13.68
      - at most -8
+     - 2.28
    * - IF bandwidth, 1 GHz LO (MHz)
      - 148.2
      - 138.0
      - 146.8
      - 164.1
      - at least 50
+     - 88.0
    * - In-band peaking (dB)
      - 0
      - 0
      - 0
      - 0
      - at most 2
+     - 2
    * - Estimated DSB NF, 10 MHz IF (dB)
      - 3.95
      - 4.86
      - 3.62
      - 3.07
      - at most 6.5
+     - 1.64
    * - Estimated DSB NF, 1 MHz IF (dB)
      - 5.20
      - 6.22
      - 4.86
      - 4.25
      - at most 6.5 (own row)
+     - 0.28
    * - Mismatch samples with NF at most 7 dB
      - 40 of 40
      - 40 of 40
      - 40 of 40
      - 40 of 40
      - at least 95%
+     - 5 points
    * - NF rise with nc_en low (dB)
      - 4.57
      - 5.10
      - 4.06
      - 3.92
      - at least 2 (tt)
+     - 2.57
    * - Image rejection, 1 GHz LO (dB)
      - 106.5
      - 99.4
      - 106.1
      - 107.8
      - at least 30
+     - 69.4
    * - Power at 1 GHz LO (mW)
      - 18.09
      - 15.56
      - 14.44
      - 20.65
      - at most 24 (tt)
+     - 5.91
    * - Output CM drift across the conversion record, worse LO (mV)
      - 0.62
      - 0.45
      - 0.96
      - 0.79
      - at most 2 (own row)
+     - 1.04
    * - Neutralising loop margin, worse of NC on and off (dB)
      - 10.45
      - 12.46
      - 8.76
      - 8.92
      - at least 6
+     - 2.76
    * - CMFB phase margin, worse of NC on and off (deg)
      - 54.5
      - 61.0
      - 55.2
      - 51.8
      - at least 45
+     - 6.8
    * - Settling after power-up (us)
      - 0.73
      - 0.76
      - 0.95
      - 0.89
      - at most 30
+     - 29.05
    * - End of the power-up bypass (us)
      - 10.23
      - 8.55
      - 11.03
      - 12.04
      - 2 to 25 (own row)
+     - 6.55
    * - Settling after nc_en rises (us)
      - 1.63
      - 2.00
      - 1.80
      - 1.42
      - at most 30 (own row)
+     - 28.0
    * - Settling after a supply loss, worst of three cases (us)
      - 0.83
      - 0.98
      - 4.34
      - 0.80
      - at most 30 (own row)
+     - 25.66
+   * - Gain at 1 MHz against 10 MHz IF, TIA with the mixer's source (dB)
+     - 0.01
+     - 0.02
+     - -0.00
+     - 0.00
+     - at least -1 (own row)
+     - 1.00
+   * - Supply current of the start-up operating point (mA)
+     - 8.17
+     - 7.93
+     - 7.33
+     - 8.35
+     - 6.0 to 11.1 (own row)
+     - 1.33
+   * - Model gain against transistors, 0.5 GHz LO (dB)
+     - 0.32
+     - 0.24
+     - 0.10
+     - 0.33
+     - at most 1
+     - 0.67
+   * - Model gain against transistors, 1 GHz LO (dB)
+     - 0.12
+     - 0.18
+     - 0.17
+     - 0.20
+     - at most 1
+     - 0.80
+   * - Model gain, 0.5 GHz LO (dB)
+     - 33.69
+     - 31.86
+     - 33.79
+     - 34.65
+     - at least 26 (own row)
+     - 5.86
+   * - Model gain, 1 GHz LO (dB)
+     - 33.86
+     - 31.99
+     - 33.90
+     - 35.05
+     - at least 26 (own row)
+     - 5.99
+   * - Model in-band IIP3, 1 GHz LO (dBm)
+     - -11.30
+     - -14.43
+     - -11.88
+     - -5.21
+     - at least -18 (stretch)
+     - 3.57
 
 Image rejection is the nominal figure with no mismatch; the mismatch run
-samples the noise bench only. The power figures at ss_hot, ss_cold and ff_cold
-are printed for information, since the limit applies at tt. The model row
-(model_agreement) is not built yet and is listed in signoff/pending.
+samples the noise bench only. At 0.5 GHz it is 96.6 dB worst (ss_hot), so the
+function row's worst margin is 66.6 dB. The power figures at ss_hot, ss_cold
+and ff_cold are printed for information, since the limit applies at tt. The
+model rows come from the model itself (Section 10); their transistor side is
+the same run as the conversion gain rows.
 
 .. figure:: if_response.png
 
@@ -557,6 +632,21 @@ R_g is 3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz
 was 9.15 dB at ss_hot. The four gate resistors of a TIA hold 12.4 mm of
 res_high_po 0.35 um wide, drawn as four meanders under the capacitor field.
 
+The estimated NF against IF is plotted below with cancellation on and off
+(``make nf-sweep``, the noise bench's source and formula at 10 points per
+decade, extracted TIA). Its 10 MHz points equal the noise bench's nf_db at
+every corner. With cancellation on the NF is lowest near 10 MHz (3.07 to
+4.86 dB) and rises to 4.22 to 7.13 dB at 100 MHz, as the auxiliary path's
+gain rolls off. At ss_hot it passes 6.5 dB between 79 and 100 MHz. The NF rows
+are held at 10 MHz and at 1 MHz, so the figure above 79 MHz at ss_hot is
+information only. With cancellation off the NF is 7.0 to 10.0 dB at 10 MHz.
+
+.. figure:: nf_vs_if.png
+
+   Estimated DSB NF against IF, cancellation on (solid) and off (dashed), at
+   the four corners (``make nf-sweep``, extracted TIA; made by
+   ``make plots``). The dotted grey line is the 6.5 dB limit at 10 MHz.
+
 7. Stability and start-up
 -------------------------
 
@@ -685,7 +775,232 @@ supply-loss cases meet every row there. The least margins are listed below.
      - 8.18 to 12.91
      - ff 1.62 V 85 C to ss 1.98 V -40 C
 
-10. Changes from the 65 nm design
+10. Real-number model
+---------------------
+
+model/devmfrx.sv is a timed real-number SystemVerilog model of the receiver
+for chip-level simulation. It runs in Icarus (``iverilog -g2012``) and passes
+``verilator --lint-only --timing -Wall`` without a warning (``make
+model-lint``). Its ports are those of the receiver less the supplies, the
+reference and nc_en, with the RF input given as the EMF of a 50 ohm source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Type
+     - Function
+   * - rf_emf
+     - input real
+     - EMF of the RF source behind 50 ohm (V)
+   * - rf
+     - output real
+     - RF pin voltage (V)
+   * - lo_0 to lo_270
+     - input logic
+     - 25% LO phases, as at the receiver's LO pins
+   * - bbi_p, bbi_n, bbq_p, bbq_n
+     - output real
+     - baseband outputs, v_cm plus or minus half the differential output (V)
+
+The model steps at a fixed 1/64 of the LO period, with a ``timescale`` of
+1 ps / 1 fs. The source drives the common node through 50 ohm and C_dc. The
+common node has its own capacitance c_x, and each switch joins it to one
+baseband node for a conduction window that starts a fixed delay after its LO
+phase rises. Each baseband node holds C_N and feeds its TIA's input, r_in in
+series with l_in. Every interval between switch edges is solved by backward
+Euler, so two windows that meet within one step never conduct together. Each
+TIA multiplies the difference of its two baseband nodes by z_t / r_in, passes
+it through a second-order low-pass (f_n, Q) and through an odd transfer curve
+(out = u + a3 u^3 + a5 u^5, held beyond x_max).
+
+The parameters come from block runs inside the model bench (measure/model.py,
+benches/model_tia.sp and benches/model_switch.sp) at the corner that it
+judges, with that corner's models, temperature and supply and the same
+netlists as the receiver run.
+
+- The switch's on-resistance is the peak of its conductance, found from the
+  gate waveform of an LO buffer driving the mixer (100 ohm, 50 ps edges) and a
+  DC sweep of the mixer's own switch at the baseband node's operating point.
+  The window is that of a rectangular switch of this resistance that passes
+  the same mean current from the 50 ohm source.
+- C_N and c_x come from AC runs of the mixer with its switches off, and C_dc
+  from one with two switches on.
+- r_in and l_in come from the TIA's input impedance at 10 MHz, and z_t, f_n
+  and Q from a fit of its voltage gain from 10 MHz to 6 dB below its 10 MHz
+  value, with the TIA driven by the mixer's on-state source.
+- The transfer curve comes from a 10 MHz transient of the same TIA at eight
+  stepped levels up to 1.3 V differential, fitted on the fundamental and the
+  signed third harmonic together. A DC sweep cannot be used, because the
+  auxiliary path is AC coupled.
+
+The bench then runs the model with the conversion bench's drive (-50 dBm at
+f_LO + 10 MHz) and the whole receiver on transistors with the conversion
+bench itself, and prints both gains from the RF pin to the I output at 10 MHz
+with their absolute difference (model.gain_error_db). At 1 GHz it also runs
+two tones at f_LO + 10 and f_LO + 11 MHz, -40 dBm each, and prints the model's
+IIP3 referred to the available power per tone.
+
+The plan took the TIA's input as a resistance, the window as the share of the
+period in which a switch conducts, and the bandwidth from an AC run of the TIA
+alone. The first made the model miss its agreement row by 1.5 dB at ff_cold
+and 0.5 GHz, and the second read 0.2 dB high at tt (design review of the
+model, cases M2 and M3).
+The TIA's input is inductive up to its resonance near 250 MHz, so a resistance
+alone drains the baseband node during the hold, and the switch's conductance
+tapers over each edge, so a window by time overstates it. The roll-off is
+still fitted on the TIA's own voltage gain, with the mixer's on-state source,
+and the mixer's poles come from the model's own mixer.
+
+The parameters that the sign-off run extracted are listed below, at 1 GHz LO
+except where the LO is named. Only the window and its delay depend on the LO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - r_on (ohm)
+     - 9.56
+     - 13.44
+     - 11.14
+     - 6.23
+   * - window at 0.5 GHz (% of period)
+     - 24.17
+     - 23.38
+     - 22.88
+     - 24.91
+   * - window at 1 GHz (% of period)
+     - 23.61
+     - 22.22
+     - 21.42
+     - 24.92
+   * - delay at 1 GHz (ps)
+     - 109.5
+     - 144.3
+     - 155.2
+     - 79.8
+   * - C_dc (pF)
+     - 60.72
+     - 53.64
+     - 68.22
+     - 68.22
+   * - c_x (pF)
+     - 0.311
+     - 0.348
+     - 0.348
+     - 0.290
+   * - C_N (pF)
+     - 10.19
+     - 9.02
+     - 11.45
+     - 11.44
+   * - r_in (ohm)
+     - 286.1
+     - 320.0
+     - 272.3
+     - 252.1
+   * - l_in (nH)
+     - 276
+     - 224
+     - 350
+     - 278
+   * - z_t (kohm)
+     - -8.34
+     - -8.11
+     - -8.74
+     - -7.73
+   * - f_n (MHz)
+     - 634
+     - 634
+     - 623
+     - 729
+   * - Q
+     - 0.251
+     - 0.245
+     - 0.246
+     - 0.248
+   * - a3 (1/V2)
+     - -0.058
+     - -0.160
+     - -0.060
+     - -0.012
+   * - a5 (1/V4)
+     - -0.012
+     - 0.018
+     - -0.013
+     - -0.013
+   * - x_max (V)
+     - 1.52
+     - 1.34
+     - 1.60
+     - 1.55
+
+The agreement with the transistors is given below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner, LO
+     - Transistors (dB)
+     - Model (dB)
+     - Difference (dB)
+   * - tt, 0.5 GHz
+     - 33.37
+     - 33.69
+     - 0.32
+   * - tt, 1 GHz
+     - 33.74
+     - 33.86
+     - 0.12
+   * - ss_hot, 0.5 GHz
+     - 31.63
+     - 31.86
+     - 0.24
+   * - ss_hot, 1 GHz
+     - 31.81
+     - 31.99
+     - 0.18
+   * - ss_cold, 0.5 GHz
+     - 33.69
+     - 33.79
+     - 0.10
+   * - ss_cold, 1 GHz
+     - 33.73
+     - 33.90
+     - 0.17
+   * - ff_cold, 0.5 GHz
+     - 34.31
+     - 34.65
+     - 0.33
+   * - ff_cold, 1 GHz
+     - 34.85
+     - 35.05
+     - 0.20
+
+.. figure:: model_agreement.png
+
+   Conversion gain of the model and of the transistors (extracted TIA) at
+   10 MHz IF, at each corner and LO, from the last ``signoff run`` (made by
+   ``make plots`` from its values.csv). The dashed line is the 26 dB limit.
+
+The model is 0.10 to 0.33 dB above the transistors at every corner. With 256
+steps per period in place of 64 the model's gain moves by at most 0.19 dB
+(scratch runs of the sign-off parameters at six corner and LO pairs). The
+model's in-band IIP3 at tt is -11.3 dBm, against -9.8 and -10.0 dBm from the
+transistors at -45 and -40 dBm per tone (``make iip3``, sweeps/iip3.txt,
+extracted TIA). The model has no noise, no LO feedthrough, no image from
+phase errors, no common-mode path and no nc_en, and its switches are open
+outside their windows. It represents the receiver with cancellation on, in
+the IF band.
+
+11. Changes from the 65 nm design
 ---------------------------------
 
 The technique was ported from the 65 nm design of Wang et al. The changes
@@ -743,21 +1058,49 @@ below were made for SKY130, each with its reason.
      - MIM arrays of 30 x 30 um units and resistors at the kit's drawn
        widths, so that the layout matches the schematic by device name
 
-11. Verification and open items
--------------------------------
+12. Verification, faults and what is not covered
+------------------------------------------------
 
 The benches are plain ngspice decks run by ``signoff``, the project's
-sign-off command; only its last line SIGNOFF PASS is a sign-off. Each bench
+sign-off command, and only its last line SIGNOFF PASS is a sign-off. Each bench
 feeds the receiver through real source impedances (50 ohm RF, 100 ohm LO with
 50 ps edges, a 20 uA reference with 1 Mohm, nc_en through 1 kohm) and loads
 every output with 0.5 pF. Figures that ngspice cannot measure by itself (tone
 phasors, S11, image rejection, common-mode drift, multi-tone bandwidth, loop
-gains, settling, output coupling) are computed by the Python package in
-measure/, which has its own tests in tests/. Two planted faults are caught:
-two LO phases swapped at the mixer fail the function_typical row, and a mirror
-drain left unconnected in the layout fails LVS.
+gains, settling, output coupling, two-tone IIP3 and the model's parameters)
+are computed by the Python package in measure/, which has its own tests in
+tests/. The model has its own tests in Icarus: the textbook gain of an ideal
+25% mixer into a transimpedance, the I/Q order, the transfer curve's
+harmonics, the step size, and a missing or garbled parameter file.
 
-The items still open are kept in signoff/pending, which CI prints: the
-real-number model, its bench and the model_agreement row, and the circuit
-fault that comes with the model. The mixer, the LO buffers and the bias block
-are not drawn, so their wiring is estimated.
+Three planted faults are [[fault]] entries, each a patch applied to a copy of
+the project. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - swapped_lo_phases
+     - The 90 and 270 degree LO phases swapped at the mixer
+     - function_typical row (image rejection)
+   * - narrow_switches
+     - The mixer switches entered at W 12 um in 3 fingers, a tenth of their
+       width. The model's r_on rises from 9.56 to 92.1 ohm at tt, and its
+       gain falls from 33.86 to 26.76 dB at 1 GHz (23.98 dB at ss_hot).
+     - model_gain row, at ss_hot
+   * - open_mirror_drain
+     - A mirror drain of the drawn TIA left unconnected
+     - LVS of the drawn TIA
+
+Nothing is listed in signoff/pending. The following are not covered. The
+mixer, the LO buffers and the bias block are not drawn, so their wiring is
+estimated, and the sign-off labels the receiver's rows as met on the
+schematic. The Q-channel TIA is the I-channel's extracted netlist, and its own
+layout and the on-chip generation of the LO phases are later work. The NF is
+an estimate (Section 6) and is held only at 1 and 10 MHz. Mismatch is sampled
+for the NF alone, so image rejection is the nominal figure. IIP3 on
+transistors is run at tt and 1 GHz only, outside CI. The model covers the
+receiver with cancellation on, in the IF band (Section 10).

@@ -59,8 +59,9 @@ other blocks from their schematics, unless the last column names another run.
      - conversion bench, 1 GHz: conduction 22.9% at ss_cold, overlap 0.46% at
        ff_cold (printed as conduction_pct and overlap_pct). At the
        crossings (``make crossings``, schematic) conduction stays within 24.2
-       to 25.5% and overlap under 0.48%. The model's use
-       of the window is not built yet (pending: model).
+       to 25.5% and overlap under 0.48%. The model takes its window from a
+       block run of buffer and switch at each corner (case M2 below):
+       21.4 to 24.9% of the period.
    * - R5
      - C_c of 1 pF against the gate and its Miller part divides the auxiliary
        signal to about 0.6, so gain at ss_hot falls to 26.1 dB.
@@ -131,16 +132,17 @@ other blocks from their schematics, unless the last column names another run.
        run.
      - medium
      - Faults aimed at function_typical at tt, start-up with the LO at rest.
-     - ``signoff run signoff/devmfrx.toml``, fault included, took 10 min
-       49 s on 8 cores (54 CPU-minutes) with the extracted TIA, and
-       ``signoff run signoff/devmfrx_tia.toml`` 16 s.
+       The model's fault reruns the model bench at every corner and LO.
+     - ``make check`` (tests and both configurations, faults included) took
+       18 min 20 s on 8 cores (102 CPU-minutes) with the extracted TIA.
    * - R13
      - A DC sweep of the TIA cannot see the AC-coupled auxiliary path, so a
        model fitted to it misses gain and IIP3.
      - medium
-     - The model will take gain and transfer curve from a block transient at
-       10 MHz with stepped amplitudes.
-     - Not built yet (pending: model, model_agreement).
+     - The model takes its gain from an AC run and its transfer curve from a
+       block transient at 10 MHz with stepped amplitudes.
+     - model_agreement row: 0.33 dB worst, met. model_iip3: -14.4 dBm worst,
+       met (case M5 below).
    * - L1
      - The auxiliary path is AC coupled, so at low IF the gate resistors'
        noise, which rises as 1/f^2 below 10 MHz, raises NF; no row looked
@@ -280,3 +282,97 @@ receiver's within 0.35 dB and 0.7 degrees. Magic also counts the met3 to met4
 overlap inside every MIM unit as wiring capacitance, about 4.5% of each
 capacitor and 2.6 pF of the cell's 3.75 pF, so the extracted figures carry
 that small excess.
+
+Review of the real-number model
+-------------------------------
+
+The model was then read for each way in which it could disagree with the
+transistors. The table below keeps those cases. Agreement figures are from the
+model bench of ``signoff run signoff/devmfrx.toml``, which extracts every
+parameter at the corner it judges, runs the model in Icarus and runs the whole
+receiver with the conversion bench's drive. The earlier figures quoted in the
+fourth column come from the same bench run with ``signoff sim`` before each
+fix, or from a scratch Python copy of the model's equations where that is said.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and result so far
+   * - M1
+     - A parameter taken at another corner. The switch resistance runs from
+       6.2 to 13.4 ohm over the corners and the TIA's cubic term from -0.012
+       to -0.16 per V2. The model with typical parameters (33.86 dB at 1 GHz)
+       stands 2.05 dB above the transistors at ss_hot (31.81 dB).
+     - high
+     - The model bench runs every block at the corner of the row it prints,
+       through that corner's header, in the same command. No parameter is
+       kept between runs or taken from the receiver run it is compared with.
+     - model_agreement row: 0.10 to 0.33 dB over the four corners and both
+       LOs, met. The parameters of each corner are listed in the datasheet.
+   * - M2
+     - The conduction window. The gate is above the switch's threshold for
+       24.8% of the period at tt and 1 GHz, but the conductance tapers over
+       each edge. A rectangular window of that width read 0.2 dB high, and
+       one of the mean conductance over its peak (21.7%) 0.85 dB low (scratch
+       Python copy, tt, 1 GHz).
+     - medium
+     - The window is that of a rectangular switch of the peak on-resistance
+       that passes the same mean current from the 50 ohm source, found from
+       the buffer's gate waveform through a DC sweep of the mixer's own
+       switch. The step is split at every window edge.
+     - model_agreement row as above. The window is 21.1 to 24.9% over the
+       corners, printed as model.window_pct.
+   * - M3
+     - The TIA's input at LO rates. Taken as r_in with a negative capacitance
+       fitted at 10 MHz, the baseband node discharged through r_in during the
+       1.5 ns hold at 0.5 GHz. The TIA's input is a resistance in series with
+       about 280 nH up to its resonance near 250 MHz.
+     - high
+     - The TIA input is modelled as r_in in series with l_in, both from the
+       10 MHz input impedance, and the mixer's common node gets its own
+       capacitance (c_x, 0.29 to 0.35 pF).
+     - First model run: 1.51 dB at ff_cold and 0.5 GHz, missed, and 0.45 to
+       0.55 dB at tt and ss_cold at 0.5 GHz. After the fix, model_agreement:
+       0.33 dB worst, met.
+   * - M4
+     - Two windows that meet within one step. At ff_cold the window is 24.9%
+       and adjacent windows are 2 ps apart, less than the 31 ps step at
+       0.5 GHz. Charging each switch by its share of the step turned both on
+       for the whole step and shorted two N-path capacitors.
+     - medium
+     - Each step is split at the window edges inside it, and the roll-off is
+       stepped once on the step's mean input.
+     - Before the fix: 0.41 dB low at ff_cold and 0.5 GHz with 64 steps,
+       0.28 dB high with 256. After it, 64 and 256 steps differ by at most
+       0.19 dB (scratch runs of the model bench's parameters at six corner
+       and LO pairs). The model's own tests hold I and Q within 0.05 dB with
+       windows off the step grid.
+   * - M5
+     - The TIA's curve at large swing. A DC sweep cannot see the AC-coupled
+       auxiliary path, and the curve sets the model's IIP3.
+     - medium
+     - The curve comes from a 10 MHz transient of the TIA with the mixer's
+       on-state source at eight levels up to 1.3 V differential (1.25 dB of
+       compression), fitted with the fundamental and the signed third
+       harmonic together.
+     - model_iip3 (stretch, at least -18 dBm): -14.4 dBm worst (ss_hot),
+       -11.3 dBm at tt. ``make iip3`` on the transistors at tt gives -9.8 and
+       -10.0 dBm at -45 and -40 dBm per tone.
+   * - M6
+     - A slip in a circuit that the model does not follow.
+     - medium
+     - The planted fault narrow_switches draws the switches at a tenth of
+       their width. The model's r_on follows from 9.56 to 92.1 ohm at tt.
+     - model_gain row (at least 26 dB) fails at ss_hot with the fault, where
+       the model reads 23.98 dB; the model still agrees with the transistors
+       within 0.2 dB.
+
+The model is 0.1 to 0.33 dB above the transistors at every corner. The cause
+of that offset was not isolated. The model leaves out the switches' off-state
+conductance, the charge that the LO edges inject and the TIA's negative input
+resistance above its resonance.

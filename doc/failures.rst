@@ -172,3 +172,34 @@ Charging it through the switches kicked the output common mode up to 1.7 V,
 and it was still rising by 30 to 47 mV across the IF period on record. The
 record now starts at 300 ns instead of 100 ns, and the drift is held by its own
 row (under 1 mV).
+
+7. Real-number model
+--------------------
+
+**Window taken as time above threshold.** The first window was the share of
+the period in which the gate is above the switch's threshold, 24.8% at tt and
+1 GHz. The conductance tapers over each edge, so a rectangle of that width
+read 0.2 dB high in a scratch Python copy of the model's equations, and the
+mean conductance over its peak (21.7%) read 0.85 dB low. The window is now
+that of a rectangle of the peak on-resistance that passes the same mean
+current from the 50 ohm source.
+
+**Baseband node drained through r_in.** The first model bench took the TIA's
+input as r_in with a negative capacitance at 10 MHz. At 0.5 GHz the node then
+discharged through r_in during the 1.5 ns hold, and the model read 1.51 dB low
+at ff_cold and 0.45 to 0.55 dB low at tt and ss_cold, missing the agreement
+row. The TIA's input is a resistance with about 280 nH in series up to its
+resonance near 250 MHz, and the model now takes it so, with the mixer's common
+node capacitance (c_x) added.
+
+**Two switches on within one step.** Each switch was first charged with its
+share of the step. At ff_cold and 0.5 GHz adjacent windows are 2 ps apart
+against a 31 ps step, so both switches conducted over the whole step and the
+model read 0.41 dB low with 64 steps, against 0.28 dB high with 256. Each step
+is now split at the window edges, and the TIA's roll-off is stepped once on the
+step's mean input, which keeps I and Q equal when their edges fall off the step
+grid.
+
+**Gate above the DC sweep.** The buffers' rising edges overshoot to 1.87 V at
+tt, above the 1.8 V end of the first conductance sweep, and the measurement
+refused the record. The sweep now runs to 0.3 V above vdd.

@@ -1,5 +1,5 @@
 # =============================================================================
-# conftest.py: package path and wrdata file writer
+# conftest.py: package path, wrdata writer and spoiled records
 # =============================================================================
 
 import sys
@@ -26,6 +26,15 @@ def write_dat(path, columns):
     lines += [row_format % tuple(row) for row in values]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+def garble(path, index, target=None):
+    """Copy a record with one letter of line index (from 0) spoiled."""
+    lines = Path(path).read_text().splitlines()
+    lines[index] = lines[index].replace("e", "x", 1)
+    target = Path(target or path)
+    target.write_text("\n".join(lines) + "\n")
+    return target
 
 
 @pytest.fixture

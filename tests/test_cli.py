@@ -13,7 +13,7 @@ import test_bandwidth
 import test_conversion
 import test_stability
 import test_startup
-from conftest import MEASURE, ROOT, write_dat
+from conftest import MEASURE, ROOT, garble, write_dat
 
 FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+]?\d+(\.\d+)?([eE][-+]?\d+)?$")
 
@@ -58,9 +58,7 @@ def results(module_dat, tmp_path_factory):
     (no_operating_point / "startup.dat").write_text((nominal / "startup.dat").read_text())
 
     garbled = tmp_path_factory.mktemp("garbled")
-    lines = (nominal / "conversion.dat").read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    (garbled / "conversion.dat").write_text("\n".join(lines) + "\n")
+    garble(nominal / "conversion.dat", 500, garbled / "conversion.dat")
 
     flat = tmp_path_factory.mktemp("flat")
     test_bandwidth.record(lambda name, columns: write_dat(flat / name, columns),

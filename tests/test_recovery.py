@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import MEASURE, ROOT
+from conftest import MEASURE, ROOT, garble
 from devmfrx_meas import MeasureError, read_table
 from devmfrx_meas import enable_edge, supply_loss
 
@@ -202,10 +202,7 @@ def test_loss_without_settle_column(dat):
 
 
 def test_loss_garbled_record(dat):
-    path = loss_record(dat)
-    lines = path.read_text().splitlines()
-    lines[300] = lines[300].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    path = garble(loss_record(dat), 300)
     with pytest.raises(MeasureError, match="line 301 holds non-numeric token"):
         supply_loss.measure(read_table(path),
                             read_table(operating_point(dat, "supply_loss_op.dat")))

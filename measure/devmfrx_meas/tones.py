@@ -29,15 +29,18 @@ def last_periods(table, period, label):
     return total - length, length
 
 
-def check_whole_cycles(table, length, tones):
+def check_cycles(span, tones, source=""):
     """Every named tone must fit the window in whole cycles, else it leaks."""
-    span = length * table.time_step()
     for label, frequency in tones:
         cycles = frequency * span
         if abs(cycles - round(cycles)) > CYCLE_TOLERANCE:
             raise MeasureError(
-                f"{table.path.name}: {label} ({frequency:.9g} Hz) runs {cycles:.6f} cycles "
+                f"{source}{label} ({frequency:.9g} Hz) runs {cycles:.6f} cycles "
                 f"in the {span:.6g} s window, not a whole number")
+
+
+def check_whole_cycles(table, length, tones):
+    check_cycles(length * table.time_step(), tones, f"{table.path.name}: ")
 
 
 def phasor(signal, time, frequency):

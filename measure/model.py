@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py: model bench, parameters and agreement with the transistors
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from devmfrx_meas.cli import report  # noqa: E402
+from devmfrx_meas.errors import MeasureError  # noqa: E402
+
+
+def compute():
+    from devmfrx_meas.model_bench import figures
+
+    settings = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_F_LO"):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set")
+        settings[name] = value
+    try:
+        f_lo = float(settings["SIGNOFF_F_LO"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_F_LO is '{settings['SIGNOFF_F_LO']}'") from None
+    return figures(Path.cwd(), Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_HEADER"],
+                   settings["SIGNOFF_NETLIST"], f_lo)
+
+
+if __name__ == "__main__":
+    sys.exit(report("model", compute))

@@ -8,7 +8,9 @@ cancellation: a common-gate main path sets the input match, an AC-coupled
 complementary common-source auxiliary path cancels the main path's noise at
 the output, and neutralising capacitors give positive capacitive feedback for
 a wide, second-order IF response. It runs from one 1.62 to 1.98 V supply with
-no LNA and no trimming. The datasheet is doc/datasheet.rst.
+no LNA and no trimming. A timed real-number SystemVerilog model
+(model/devmfrx.sv) takes its parameters from block runs at each corner for
+chip-level simulation. The datasheet is doc/datasheet.rst.
 
 ```
                vddlo                                  vdd
@@ -30,8 +32,8 @@ The figures below are at the typical corner (tt, 1.8 V, 27 C), from
 of the drawn I-channel TIA in both channels and the mixer, LO buffers and bias
 block from their schematics with estimated wire loads. The sign-off prints
 these rows as met on the schematic, because those three blocks are not drawn.
-The model is not built yet. The datasheet gives every corner and sets the
-schematic figures beside the extracted ones.
+The datasheet gives every corner and sets the schematic figures beside the
+extracted ones.
 
 | Figure | tt | Limit | Source |
 |---|---|---|---|
@@ -51,7 +53,9 @@ schematic figures beside the extracted ones.
 | Settling after power-up | 0.73 us | at most 30 us | startup bench, extracted TIA |
 | Settling after nc_en rises | 1.63 us | at most 30 us (own row) | enable_edge bench, extracted TIA |
 | Settling after a supply loss, worst case | 0.83 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
-| Model gain against transistors | not built | at most 1 dB | model bench |
+| Model gain against transistors, 0.5 and 1 GHz LO | 0.32, 0.12 dB | at most 1 dB | model bench, model and extracted TIA |
+| Model gain, 0.5 and 1 GHz LO | 33.69, 33.86 dB | at least 26 dB (own row) | model bench, model |
+| Model in-band IIP3, 1 GHz LO | -11.3 dBm | at least -18 dBm (stretch) | model bench, model |
 
 The drawn TIA (`signoff run signoff/devmfrx_tia.toml`) is 51,497 um2 with
 3,750 fF of extracted wiring capacitance, passes DRC and LVS, and keeps a
@@ -59,9 +63,10 @@ neutralising loop margin of 8.62 dB at its worst corner on its own.
 
 ## Set-up
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit
-under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and
-`signoff`, the project's sign-off command. `make layout` draws the TIA into
+The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog
+(iverilog and vvp), Verilator, the SKY130 kit under `$PDK_ROOT`, Python 3 with
+the packages in requirements.txt (matplotlib is needed only by `make plots`),
+and `signoff`, the project's sign-off command. `make layout` draws the TIA into
 build/layout. The main job, the conversion bench at the typical corner, prints
 gain, S11, image rejection and power:
 
@@ -81,9 +86,11 @@ make check
 `signoff` judges what the project builds, and only the last line SIGNOFF PASS
 is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row and part of the specification not met
-or not built yet. `make crossings`, `make schematic-run`, `make noise-shares`,
-`make ntr-sweep`, `make layout-png` and `make plots` are longer or optional
-runs outside CI; their results are recorded in sweeps/ and doc/.
+or not built yet; it is empty now. `make crossings`, `make schematic-run`,
+`make noise-shares`, `make nf-sweep`, `make iip3`, `make ntr-sweep`,
+`make layout-png`, `make model-lint` and `make plots` are longer or optional
+runs outside CI; their results are recorded in sweeps/ and doc/. `make plots`
+reads the last `make check` run's values.csv and bandwidth records.
 
 ## Contents
 
@@ -92,9 +99,10 @@ runs outside CI; their results are recorded in sweeps/ and doc/.
 | xschem/ | Leaf cells: mixer, LO buffer, TIA, bias |
 | spice/devmfrx.spice | Top level with estimated wire loads |
 | layout/ | Magic Tcl script of the I-channel TIA and its PNG view |
-| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss |
-| measure/ | Measurement code run after the benches |
-| tests/ | Tests of the measurement code, test inputs and planted faults |
+| model/ | Real-number SystemVerilog model and its testbench |
+| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss, the model's block runs, two-tone, NF sweep |
+| measure/ | Measurement code run after the benches, and the model bench |
+| tests/ | Tests of the measurement code and of the model, test inputs and planted faults |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
-| sweeps/ | Runs outside CI and their records: crossings, C_ntr sweep, noise shares |
+| sweeps/ | Runs outside CI and their records: crossings, C_ntr sweep, noise shares, two-tone IIP3 |
 | doc/ | Datasheet, design review, design failures, plots |
