@@ -825,8 +825,9 @@ netlists as the receiver run.
   DC sweep of the mixer's own switch at the baseband node's operating point.
   The window is that of a rectangular switch of this resistance that passes
   the same mean current from the 50 ohm source.
-- C_N and c_x come from AC runs of the mixer with its switches off, and C_dc
-  from one with two switches on.
+- C_N comes from an AC run at a baseband node whose switch is off, c_x from
+  one at the RF pin with every switch off, and C_dc from one with two switches
+  on.
 - r_in and l_in come from the TIA's input impedance at 10 MHz, and z_t, f_n
   and Q from a fit of its voltage gain from 10 MHz to 6 dB below its 10 MHz
   value, with the TIA driven by the mixer's on-state source.
@@ -854,7 +855,9 @@ still fitted on the TIA's own voltage gain, with the mixer's on-state source,
 and the mixer's poles come from the model's own mixer.
 
 The parameters that the sign-off run extracted are listed below, at 1 GHz LO
-except where the LO is named. Only the window and its delay depend on the LO.
+except where the LO is named. The on-resistance, the window and its delay come
+from the gate waveform, so they depend on the LO (the on-resistance by under
+0.2%).
 
 .. list-table::
    :header-rows: 1
