@@ -34,11 +34,6 @@ TWO_TONE_START = 300e-9
 TWO_TONE_STOP = 1300e-9
 IIP3_LO = 1e9
 
-SPICE_INIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-"""
-
 ECHO = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^(error|fatal)\b|timestep too small|simulation interrupted|"
                      r"no such vector|singular matrix", re.I | re.M)
@@ -56,7 +51,6 @@ class Runs:
         for path, label in ((self.header, "SIGNOFF_HEADER"), (self.netlist, "SIGNOFF_NETLIST")):
             if not path.is_file():
                 raise MeasureError(f"{label} file {path} not found")
-        (self.folder / ".spiceinit").write_text(SPICE_INIT)
 
     def _run(self, command, log_name):
         environment = dict(os.environ, ROOT=str(self.root),
