@@ -38,19 +38,24 @@ class Table:
 
     def time_step(self, name="time"):
         """Step of a uniform scale column, checked against its own spread."""
-        time = self.column(name)
-        if time.size < 2:
-            raise MeasureError(f"{self.path.name}: record holds fewer than two samples")
-        steps = np.diff(time)
-        mean = steps.mean()
-        if mean <= 0 or np.any(steps <= 0):
-            raise MeasureError(f"{self.path.name}: '{name}' is not increasing")
-        spread = (steps.max() - steps.min()) / mean
-        if spread >= STEP_SPREAD:
-            raise MeasureError(
-                f"{self.path.name}: '{name}' step is not uniform "
-                f"(relative spread {spread:.3g}, limit {STEP_SPREAD:g})")
-        return float(mean)
+        return uniform_step(self.column(name), f"{self.path.name}: '{name}'")
+
+
+def uniform_step(time, label="time"):
+    """Mean step of an increasing scale whose steps agree within STEP_SPREAD."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise MeasureError(f"{label} holds fewer than two samples")
+    steps = np.diff(time)
+    mean = steps.mean()
+    if mean <= 0 or np.any(steps <= 0):
+        raise MeasureError(f"{label} is not increasing")
+    spread = (steps.max() - steps.min()) / mean
+    if spread >= STEP_SPREAD:
+        raise MeasureError(
+            f"{label} step is not uniform "
+            f"(relative spread {spread:.3g}, limit {STEP_SPREAD:g})")
+    return float(mean)
 
 
 # ---- parsing ----------------------------------------------------------------

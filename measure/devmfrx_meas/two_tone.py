@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from .datafile import STEP_SPREAD
+from .datafile import uniform_step
 from .errors import MeasureError
 from .tones import check_cycles, last_periods, phasor
 
@@ -20,15 +20,7 @@ FLOOR = 1e-9
 
 def window_span(time):
     """Length of a uniformly sampled window, taken as periodic (samples times step)."""
-    steps = np.diff(time)
-    mean = float(steps.mean())
-    if mean <= 0 or np.any(steps <= 0):
-        raise MeasureError("time is not increasing")
-    spread = float(steps.max() - steps.min()) / mean
-    if spread >= STEP_SPREAD:
-        raise MeasureError(
-            f"time step is not uniform (relative spread {spread:.3g}, limit {STEP_SPREAD:g})")
-    return time.size * mean
+    return time.size * uniform_step(time)
 
 
 # ---- tone levels ------------------------------------------------------------
