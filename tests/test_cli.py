@@ -20,7 +20,9 @@ FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+]?\d+(\.\d+)?([eE][-+]?\d+)?$")
 EXPECTED = {
     "conversion": ["gain_db", "gain_q_db", "image_rejection_db", "s11_db", "zin_re_ohm",
                    "zin_im_ohm", "power_mw", "cm_drift_mv", "conduction_pct", "conduction_mean_pct",
-                   "overlap_pct"],
+                   "overlap_pct", "ripple_flo_mv", "ripple_2flo_mv", "cm_ripple_flo_mv",
+                   "cm_ripple_2flo_mv", "emission_flo_dbm", "emission_2flo_dbm",
+                   "emission_3flo_dbm", "emission_4flo_dbm", "offset_i_mv", "offset_q_mv"],
     "bandwidth": ["bw_mhz", "peaking_db", "gain_10mhz_db"],
     "stability": ["tia_gain_margin_db"] * 2 + ["cmfb_phase_margin_deg"] * 2,
     "startup": ["settle_ns", "op_supply_ma"],

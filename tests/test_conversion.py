@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from conftest import garble
 from devmfrx_meas import MeasureError, read_table
 from devmfrx_meas import conversion
 
@@ -183,6 +184,105 @@ def test_overlap_is_zero_with_gaps(dat):
     assert result["overlap_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
+# ---- LO ripple, emission and offset -----------------------------------------
+
+def tones(time, amplitudes, phase=0.4):
+    """Sum of LO harmonics, amplitudes given as {order: peak volts}."""
+    return sum(peak * np.cos(2 * np.pi * order * F_LO * time + phase * order)
+               for order, peak in amplitudes.items())
+
+
+def leaking(dat, i_diff=None, q_diff=None, i_common=None, q_common=None, pin=None,
+            offsets=(0.0, 0.0)):
+    """Record with the given LO harmonics on the outputs and the RF pin."""
+    base = read_table(record(dat))
+    columns = dict(zip(base.names, base.data.T))
+    time = columns["time"]
+    channels = (("ip", "in", i_diff, i_common, offsets[0], np.cos),
+                ("qp", "qn", q_diff, q_common, offsets[1], np.sin))
+    for positive, negative, diff, common, offset, shape in channels:
+        differential = (0.25 * shape(2 * np.pi * F_IF * time + 0.3) + offset
+                        + tones(time, diff or {}))
+        mode = 0.9 + tones(time, common or {}, phase=1.1)
+        columns[positive] = mode + differential / 2
+        columns[negative] = mode - differential / 2
+    rf = RF_VOLT * np.cos(2 * np.pi * (F_LO + F_IF) * time + 0.7)
+    columns["rf"] = rf + tones(time, pin or {}, phase=2.0)
+    return figures(dat("conversion.dat", columns))
+
+
+def dbm(peak):
+    return 10 * np.log10(peak ** 2 / (2 * 50) / 1e-3)
+
+
+def test_output_ripple_of_known_peaks(dat):
+    result = leaking(dat, i_diff={1: 0.030, 2: 0.004}, i_common={1: 0.002, 2: 0.0054})
+    assert result["ripple_flo_mv"] == pytest.approx(30.0, rel=1e-6)
+    assert result["ripple_2flo_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert result["cm_ripple_flo_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert result["cm_ripple_2flo_mv"] == pytest.approx(5.4, rel=1e-6)
+
+
+def test_common_mode_tone_is_not_differential_ripple(dat):
+    result = leaking(dat, i_common={1: 0.02})
+    assert result["cm_ripple_flo_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert result["ripple_flo_mv"] < 1e-9
+
+
+@pytest.mark.parametrize("i_peak, q_peak", [(0.030, 0.012), (0.012, 0.030)])
+def test_ripple_takes_the_worse_channel(dat, i_peak, q_peak):
+    result = leaking(dat, i_diff={1: i_peak, 2: q_peak / 3}, q_diff={1: q_peak, 2: i_peak / 3},
+                     i_common={1: i_peak / 5, 2: q_peak / 7},
+                     q_common={1: q_peak / 5, 2: i_peak / 7})
+    worse = max(i_peak, q_peak)
+    assert result["ripple_flo_mv"] == pytest.approx(1e3 * worse, rel=1e-6)
+    assert result["ripple_2flo_mv"] == pytest.approx(1e3 * worse / 3, rel=1e-6)
+    assert result["cm_ripple_flo_mv"] == pytest.approx(1e3 * worse / 5, rel=1e-6)
+    assert result["cm_ripple_2flo_mv"] == pytest.approx(1e3 * worse / 7, rel=1e-6)
+
+
+def test_emission_of_known_pin_tones(dat):
+    # 1 mV peak across 50 ohm is 10 nW, -50 dBm
+    result = leaking(dat, pin={1: 0.001, 2: 0.002, 3: 0.0005, 4: 0.0031})
+    assert result["emission_flo_dbm"] == pytest.approx(-50.0, abs=1e-6)
+    assert result["emission_2flo_dbm"] == pytest.approx(dbm(0.002), abs=1e-6)
+    assert result["emission_3flo_dbm"] == pytest.approx(dbm(0.0005), abs=1e-6)
+    assert result["emission_4flo_dbm"] == pytest.approx(-40.17, abs=0.01)
+
+
+def test_rf_tone_is_not_emission(dat):
+    result = leaking(dat, pin={2: 0.001})
+    assert result["emission_2flo_dbm"] == pytest.approx(-50.0, abs=1e-6)
+    for name in ("flo", "3flo", "4flo"):
+        assert -200.0 <= result[f"emission_{name}_dbm"] < -150
+
+
+def test_empty_bins_read_low_without_failing(dat):
+    result = leaking(dat)
+    assert result["ripple_flo_mv"] < 1e-9
+    assert result["cm_ripple_2flo_mv"] < 1e-9
+    assert all(-200.0 <= result[f"emission_{name}_dbm"] < -150
+               for name in conversion.HARMONICS)
+
+
+def test_silent_pin_reads_the_floor():
+    time = np.arange(1600) * STEP
+    assert conversion.emission_dbm(np.zeros_like(time), time, F_LO) == -200.0
+
+
+@pytest.mark.parametrize("offsets", [(0.012, -0.007), (-0.030, 0.0045)])
+def test_signed_output_offsets(dat, offsets):
+    result = leaking(dat, offsets=offsets, i_diff={1: 0.03})
+    assert result["offset_i_mv"] == pytest.approx(1e3 * offsets[0], abs=1e-6)
+    assert result["offset_q_mv"] == pytest.approx(1e3 * offsets[1], abs=1e-6)
+
+
+def test_common_mode_is_not_offset(dat):
+    result = leaking(dat, i_common={1: 0.01})
+    assert result["offset_i_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["offset_q_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
 # ---- refusals ---------------------------------------------------------------
 
 def test_record_shorter_than_one_if_period(dat):
@@ -215,3 +315,19 @@ def test_varying_supply_parameter_column(dat):
 def test_dead_output_is_undecided(dat):
     with pytest.raises(MeasureError, match="I output at the IF is exactly zero"):
         figures(record(dat, gain_i=0.0, ip=0.9, **{"in": 0.9}))
+
+
+@pytest.mark.parametrize("column", ["rf", "qn"])
+def test_missing_output_or_pin_column(dat, column):
+    path = record(dat)
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(f" {column} ", " spare ", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=f"column '{column}' is missing"):
+        figures(path)
+
+
+def test_garbled_record(dat):
+    path = garble(record(dat), 700)
+    with pytest.raises(MeasureError, match="line 701 holds non-numeric token"):
+        figures(path)

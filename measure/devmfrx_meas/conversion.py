@@ -1,5 +1,5 @@
 # =============================================================================
-# conversion.py: gain, match, image rejection and LO timing
+# conversion.py: gain, match, image rejection, LO timing and leakage
 # =============================================================================
 
 import numpy as np
@@ -71,6 +71,47 @@ def common_mode_drift(positive, negative):
     return float(np.mean(common[-span:]) - np.mean(common[:span]))
 
 
+# ---- LO ripple and emission -------------------------------------------------
+
+HARMONICS = {"flo": 1, "2flo": 2, "3flo": 3, "4flo": 4}
+EMISSION_FLOOR_W = 1e-23
+
+
+def ripple(channels, time, frequency):
+    """Worse peak amplitude of the channels' tones at frequency."""
+    return max(abs(phasor(signal, time, frequency)) for signal in channels)
+
+
+def emission_dbm(pin, time, frequency):
+    """Power of the pin's tone at frequency into the source resistance.
+
+    The source's EMF holds nothing at LO harmonics, so the pin voltage lies
+    across the source resistance alone. A bin that holds nothing reads as the
+    floor of -200 dBm instead of minus infinity.
+    """
+    power = abs(phasor(pin, time, frequency)) ** 2 / (2 * SOURCE_OHM)
+    return 10.0 * float(np.log10(max(power, EMISSION_FLOOR_W) / 1e-3))
+
+
+def lo_leakage(signal, time, f_lo):
+    """Output ripple, pin emission and output offset, from windowed columns."""
+    differential = [signal("ip") - signal("in"), signal("qp") - signal("qn")]
+    common = [(signal("ip") + signal("in")) / 2, (signal("qp") + signal("qn")) / 2]
+    figures = [
+        ("ripple_flo_mv", 1e3 * ripple(differential, time, f_lo)),
+        ("ripple_2flo_mv", 1e3 * ripple(differential, time, 2 * f_lo)),
+        ("cm_ripple_flo_mv", 1e3 * ripple(common, time, f_lo)),
+        ("cm_ripple_2flo_mv", 1e3 * ripple(common, time, 2 * f_lo)),
+    ]
+    for name, order in HARMONICS.items():
+        figures.append((f"emission_{name}_dbm", emission_dbm(signal("rf"), time, order * f_lo)))
+    figures += [
+        ("offset_i_mv", 1e3 * float(np.mean(differential[0]))),
+        ("offset_q_mv", 1e3 * float(np.mean(differential[1]))),
+    ]
+    return figures
+
+
 # ---- figures ----------------------------------------------------------------
 
 def measure(table):
@@ -125,7 +166,7 @@ def measure(table):
         ("conduction_pct", min(conduction)),
         ("conduction_mean_pct", float(np.mean(conduction))),
         ("overlap_pct", max(overlap)),
-    ]
+    ] + lo_leakage(signal, time, f_lo)
 
 
 def _db(value, label, reference=1.0, reference_label=""):
