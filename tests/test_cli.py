@@ -25,7 +25,7 @@ EXPECTED = {
                    "emission_3flo_dbm", "emission_4flo_dbm", "offset_i_mv", "offset_q_mv"],
     "bandwidth": ["bw_mhz", "peaking_db", "gain_10mhz_db"],
     "stability": ["tia_gain_margin_db"] * 2 + ["cmfb_phase_margin_deg"] * 2,
-    "startup": ["settle_ns", "op_supply_ma"],
+    "startup": ["settle_ns", "ready_ns", "op_supply_ma"],
 }
 
 
@@ -115,7 +115,7 @@ def test_nominal_values_reach_stdout(results):
 def test_arguments_override_signoff_dir(results):
     result = results["argument"]
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[1] == "op_supply_ma = 2.5"
+    assert result.stdout.splitlines()[2] == "op_supply_ma = 2.5"
 
 
 # ---- failures ---------------------------------------------------------------

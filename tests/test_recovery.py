@@ -1,5 +1,5 @@
 # =============================================================================
-# test_recovery.py: settling after the enable edge and a supply loss
+# test_recovery.py: settling and ready time after the enable edge and a supply loss
 # =============================================================================
 
 import os
@@ -87,11 +87,25 @@ def test_enable_pulse_before_the_edge_is_not_counted(dat):
     result = enable_figures(dat, settle_at=(0.5e-6, 1.5e-6))
     assert result["bypass_fired"] == 0
     assert result["bypass_us"] == 0
+    assert result["ready_ns"] == result["settle_ns"]
 
 
 def test_enable_without_pulse(dat):
     result = enable_figures(dat, settle_at=None)
     assert (result["bypass_fired"], result["bypass_us"]) == (0, 0)
+    assert result["ready_ns"] == result["settle_ns"]
+
+
+# Settling takes 1 us * ln 50 = 3.91 us after the edge at 2.01 us.
+@pytest.mark.parametrize("pulse_end, expected_ns", [
+    (7.03e-6, 5020.0),
+    (4.03e-6, 1e3 * np.log(50)),
+    (40.01e-6, 38000.0),
+])
+def test_enable_ready_is_the_later_event(dat, pulse_end, expected_ns):
+    result = enable_figures(dat, settle_at=(2.03e-6, pulse_end))
+    assert result["settle_ns"] == pytest.approx(1e3 * np.log(50), abs=1.0)
+    assert result["ready_ns"] == pytest.approx(expected_ns, abs=1.0)
 
 
 def test_enable_edge_falling_instead(dat):
@@ -181,6 +195,22 @@ def test_loss_bypass_pulse_spanning_the_return(dat):
 def test_loss_short_pulse(dat):
     result = loss_figures(dat, settle_at=(3.3e-6, 3.88e-6))
     assert result["bypass_us"] == pytest.approx(0.58, abs=1e-6)
+    assert result["ready_ns"] == result["settle_ns"]
+
+
+# The pulse spans the return and ends 4.92 us after vsup crosses 90%.
+@pytest.mark.parametrize("tau_idd, tau_cm, expected_ns", [
+    (2e-6, 1e-6, 20 + 2e3 * np.log(30)),
+    (0.5e-6, 0.5e-6, 4920.0),
+])
+def test_loss_ready_is_the_later_event(dat, tau_idd, tau_cm, expected_ns):
+    result = loss_figures(dat, tau_idd=tau_idd, tau_cm=tau_cm)
+    assert result["ready_ns"] == pytest.approx(expected_ns, abs=1.0)
+
+
+def test_loss_pulse_without_end_is_undecided(dat):
+    with pytest.raises(MeasureError, match="vsettle is still high at the last sample"):
+        loss_figures(dat, settle_at=(3.3e-6, 80e-6))
 
 
 def test_loss_supply_that_never_returns(dat):
@@ -225,7 +255,7 @@ def test_scripts_print_every_figure(dat, tmp_path):
         result = run_script(name, tmp_path)
         assert result.returncode == 0, result.stderr
         names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-        assert names == ["settle_ns", "bypass_fired", "bypass_us"]
+        assert names == ["settle_ns", "ready_ns", "bypass_fired", "bypass_us"]
 
 
 def test_scripts_fail_without_operating_point(dat, tmp_path):

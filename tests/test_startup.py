@@ -1,5 +1,5 @@
 # =============================================================================
-# test_startup.py: power-up settling on synthetic exponentials
+# test_startup.py: power-up settling and ready time on synthetic records
 # =============================================================================
 
 import numpy as np
@@ -24,11 +24,22 @@ def falling(time, final, start, tau):
                     final * (1 + 0.5 * np.exp(-np.clip(time - start, 0, None) / tau)))
 
 
-def transient(dat, duration=80e-6, tau_cm=3e-6, tau_bb=1e-6, ramp_to=SUPPLY, **override):
+def pulse(time, spans):
+    """Settle pulse whose half-supply crossings fall at each (begin, end)."""
+    signal = np.zeros_like(time)
+    for begin, end in spans:
+        signal += np.interp(time, [begin - STEP / 2, begin + STEP / 2, end - STEP / 2,
+                                   end + STEP / 2], [0, SUPPLY, SUPPLY, 0], left=0, right=0)
+    return signal
+
+
+def transient(dat, duration=80e-6, tau_cm=3e-6, tau_bb=1e-6, ramp_to=SUPPLY,
+              settle_at=((100e-9, 8e-6),), **override):
     time = np.arange(round(duration / STEP) + 1) * STEP
     columns = {
         "time": time,
         "vsup": ramp_to * np.clip(time / RAMP, 0, 1),
+        "vsettle": pulse(time, settle_at),
         "m_cm": rising(time, 1.003 * OP["m_cm"], 100e-9, tau_cm),
         "m_bb0": rising(time, OP["m_bb0"], 150e-9, tau_bb),
         "m_gate": falling(time, OP["m_gate"], 200e-9, 0.5e-6),
@@ -68,6 +79,43 @@ def test_settle_time_of_slowest_signal(dat, tau_cm, tau_bb):
 def test_settle_time_value(dat):
     # bb0 at 3 us: 150 ns + 3 us * ln 50 - 180 ns
     assert figures(dat, tau_cm=1e-6, tau_bb=3e-6)["settle_ns"] == pytest.approx(11706.1, abs=1.0)
+
+
+# ---- ready time ---------------------------------------------------------------
+# The supply crosses 90% at 180 ns, the reference of both figures.
+
+def test_ready_when_pulse_ends_after_settling(dat):
+    result = figures(dat, settle_at=((100e-9, 20e-6),))
+    assert result["settle_ns"] == pytest.approx(expected_settle_ns(3e-6, 1e-6), abs=1.0)
+    assert result["ready_ns"] == pytest.approx(19820.0, abs=1e-3)
+
+
+def test_ready_when_pulse_ends_before_settling(dat):
+    result = figures(dat, settle_at=((100e-9, 8e-6),))
+    assert result["ready_ns"] == pytest.approx(expected_settle_ns(3e-6, 1e-6), abs=1.0)
+    assert result["ready_ns"] == result["settle_ns"]
+
+
+def test_ready_takes_the_last_pulse(dat):
+    result = figures(dat, settle_at=((100e-9, 16e-6), (17e-6, 25e-6)))
+    assert result["ready_ns"] == pytest.approx(24820.0, abs=1e-3)
+
+
+def test_pulse_ended_before_the_supply_settles_is_not_counted(dat):
+    result = figures(dat, settle_at=((60e-9, 140e-9),))
+    assert result["ready_ns"] == result["settle_ns"]
+
+
+def test_pulse_without_end_is_undecided(dat):
+    with pytest.raises(MeasureError, match="vsettle is still high at the last sample"):
+        figures(dat, settle_at=((100e-9, 90e-6),))
+
+
+def test_settle_probe_missing(dat):
+    path = transient(dat)
+    path.write_text(path.read_text().replace("vsettle", "vbypass"))
+    with pytest.raises(MeasureError, match="column 'vsettle' is missing"):
+        startup.measure(read_table(path), read_table(operating_point(dat)))
 
 
 def test_operating_supply_current(dat):

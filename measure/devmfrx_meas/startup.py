@@ -1,5 +1,5 @@
 # =============================================================================
-# startup.py: settling against a separate operating point
+# startup.py: settling and ready time against an operating point
 # =============================================================================
 
 import numpy as np
@@ -10,6 +10,7 @@ BAND = 0.02
 SUPPLY_FRACTION = 0.9
 MINIMUM_RECORD_S = 60e-6
 PREFIX = "m_"
+PULSE = "vsettle"
 
 
 def operating_point(table):
@@ -95,44 +96,63 @@ def settling(table, op_table, edge="vsup", fraction=SUPPLY_FRACTION):
     return start, (max(excursions) - start) * 1e9, point
 
 
-def bypass_pulse(table, supply, start, name="vsettle"):
-    """Length in s of the first bypass pulse that ends after start, 0 if none.
+def pulse_edges(table, supply):
+    """Rise and fall times of the bypass pulse through half the supply, in pairs.
 
-    The pulse is high above half the supply; one already high when the
-    record begins counts from the first sample.
+    A pulse already high when the record begins rises at the first sample.
     """
     time = table.column("time")
-    signal = table.column(name)
+    signal = table.column(PULSE)
     level = supply / 2
     high = signal > level
     if high[-1]:
-        raise MeasureError(f"{name} is still high at the last sample, so the pulse has no end")
+        raise MeasureError(f"{PULSE} is still high at the last sample, so the pulse has no end")
 
-    rises = np.flatnonzero(~high[:-1] & high[1:])
-    for k in np.flatnonzero(high[:-1] & ~high[1:]):
-        end = crossing(time, signal, k, level)
-        if end <= start:
-            continue
-        earlier = rises[rises < k]
-        begin = crossing(time, signal, earlier[-1], level) if earlier.size else float(time[0])
-        return end - begin
+    rises = [crossing(time, signal, k, level) for k in np.flatnonzero(~high[:-1] & high[1:])]
+    falls = [crossing(time, signal, k, level) for k in np.flatnonzero(high[:-1] & ~high[1:])]
+    if high[0]:
+        rises.insert(0, float(time[0]))
+    return rises, falls
+
+
+def bypass_pulse(table, supply, start):
+    """Length in s of the first bypass pulse that ends after start, 0 if none."""
+    for begin, end in zip(*pulse_edges(table, supply)):
+        if end > start:
+            return end - begin
     return 0.0
 
 
+def ready_ns(table, supply, start, settle_ns):
+    """Later of the settling time and the last end of the bypass pulse, in ns after start.
+
+    The operating point can settle while the bypass still shorts the
+    auxiliary gate resistors, so the coupling high-pass, and with it the
+    noise at low IF, is not yet final.
+    """
+    _, falls = pulse_edges(table, supply)
+    ends = [end for end in falls if end > start]
+    if not ends:
+        return settle_ns
+    return max(settle_ns, (ends[-1] - start) * 1e9)
+
+
 def recovery(table, op_table, edge, fraction):
-    """Settling from the last rise of edge, and the bypass pulse after it."""
+    """Settling and ready time from the last rise of edge, and the bypass pulse after it."""
     start, settle_ns, point = settling(table, op_table, edge, fraction)
     pulse = bypass_pulse(table, point["vsup"], start)
     return [
         ("settle_ns", settle_ns),
+        ("ready_ns", ready_ns(table, point["vsup"], start, settle_ns)),
         ("bypass_fired", float(pulse > 0)),
         ("bypass_us", pulse * 1e6),
     ]
 
 
 def measure(table, op_table):
-    _, settle_ns, point = settling(table, op_table)
+    start, settle_ns, point = settling(table, op_table)
     return [
         ("settle_ns", settle_ns),
+        ("ready_ns", ready_ns(table, point["vsup"], start, settle_ns)),
         ("op_supply_ma", point["m_idd"] * 1e3),
     ]
