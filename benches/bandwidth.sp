@@ -63,8 +63,9 @@ rrf      rf_emf  rf      50
 .save v(rf) v(bbi_p) v(bbi_n)
 
 .control
-* One whole period of the 5 MHz grid after 300 ns, as in the conversion bench.
-tran 5p 502n 300n
+* One whole period of the 5 MHz grid after 150 ns, with the conversion
+* bench's start and step limit.
+tran 5p 352n 150n 10p
 let rf     = v(rf)
 let ip     = v(bbi_p)
 let in     = v(bbi_n)

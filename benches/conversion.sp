@@ -40,10 +40,10 @@ let vth_switch = @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 set vth_value = $&vth_switch
 echo "switch threshold $vth_value V at $bb_value V"
 
-* The mixer's common node floats with the LO at rest, and charging it through
-* the switches kicks the output common mode for about 150 ns, so the IF period
-* on record starts after 300 ns.
-tran 5p 402n 300n
+* The output common mode settles from the LO's start within about 150 ns,
+* where the IF period on record starts. A step limit of 10 ps holds gain, S11
+* and the conduction window at their 5 ps values; 20 ps does not.
+tran 5p 252n 150n 10p
 let rf    = v(rf)
 let irf   = i(vrfsense)
 let ip    = v(bbi_p)

@@ -18,7 +18,12 @@ ven      en_src  0   {vdd}
 ren      en_src  nc_en   1k
 
 * ---- LO phases, 100 ohm and 50 ps edges (20-80%) ----------------------------
-vlo0     lo0_src   0  pulse(0 {vdd} {0.00 * t_lo} {t_edge} {t_edge} {t_high} {t_lo})
+* lo_0 starts high, so at the operating point one switch holds the mixer's
+* common node at the baseband level. With every switch off the node floats
+* near 0.13 V, and charging it through the switches kicks the output common
+* mode. After its first falling edge lo_0 is a 25% pulse a quarter period
+* ahead of lo_90.
+vlo0     lo0_src   0  pulse({vdd} 0 {t_edge + t_high} {t_edge} {t_edge} {t_lo - t_high - 2 * t_edge} {t_lo})
 vlo90    lo90_src  0  pulse(0 {vdd} {0.25 * t_lo} {t_edge} {t_edge} {t_high} {t_lo})
 vlo180   lo180_src 0  pulse(0 {vdd} {0.50 * t_lo} {t_edge} {t_edge} {t_high} {t_lo})
 vlo270   lo270_src 0  pulse(0 {vdd} {0.75 * t_lo} {t_edge} {t_edge} {t_high} {t_lo})

@@ -23,8 +23,7 @@ rrf      rf_emf  rf      50
 .save v(rf) v(bbi_p) v(bbi_n)
 
 .control
-* One whole period of the 1 MHz tone spacing after 300 ns, as in the
-* conversion bench.
+* One whole period of the 1 MHz tone spacing after 300 ns.
 tran 5p 1.302u 300n
 let rf      = v(rf)
 let ip      = v(bbi_p)
