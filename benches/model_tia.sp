@@ -56,7 +56,7 @@ let gain_im = imag(v(out_p, out_n) / (v(bb_p) - v(bb_n)))
 wrdata model_tia_ac.dat gain_re gain_im
 
 * ---- stepped tone -----------------------------------------------------------------
-tran 0.2n 3.2u 0 0.2n
+tran 1n 3.2u 0 1n
 let out_d = v(out_p) - v(out_n)
 let bb_d  = v(bb_p) - v(bb_n)
 let emf_d = v(tone_p) - v(tone_n)

@@ -26,8 +26,8 @@ LO_EDGE = 50e-12 / 0.6
 SOURCE_OHM = 50.0
 
 CONVERSION_DBM = -50.0
-CONVERSION_START = 300e-9
-CONVERSION_STOP = 400e-9
+CONVERSION_START = 150e-9
+CONVERSION_STOP = 250e-9
 TWO_TONE_DBM = -40.0
 TWO_TONE_IF = (10e6, 11e6)
 TWO_TONE_START = 300e-9
@@ -173,7 +173,8 @@ def transistor_gain(runs):
     return figures["gain_db"]
 
 
-def figures(root, folder, header, netlist, f_lo):
+def figures(root, folder, header, netlist, f_lo, transistors=True):
+    """Model figures, with the whole receiver's gain beside them if transistors."""
     runs = Runs(root, folder, header, netlist)
     values, slope = block_parameters(runs, f_lo)
     parameters = folder / "devmfrx_model.txt"
@@ -182,17 +183,18 @@ def figures(root, folder, header, netlist, f_lo):
 
     tone = runs.model("model_tone", parameters.name,
                       {"f_lo": f_lo, "tones": [(f_lo + F_TEST, emf_amplitude(CONVERSION_DBM))]},
-                      0.0, CONVERSION_STOP + 2e-9)
+                      CONVERSION_START, CONVERSION_STOP + 2e-9)
     gain_model = model_gain(tone, f_lo, F_TEST)
-    gain_transistor = transistor_gain(runs)
+    result = [("gain_db", gain_model)]
 
-    result = [
-        ("gain_db", gain_model),
-        ("transistor_gain_db", gain_transistor),
-        ("gain_error_db", abs(gain_model - gain_transistor)),
-    ]
+    if transistors:
+        gain_transistor = transistor_gain(runs)
+        result += [
+            ("transistor_gain_db", gain_transistor),
+            ("gain_error_db", abs(gain_model - gain_transistor)),
+        ]
 
-    if abs(f_lo - IIP3_LO) < 1.0:
+    if transistors and abs(f_lo - IIP3_LO) < 1.0:
         amplitude = emf_amplitude(TWO_TONE_DBM)
         pair = runs.model("model_two_tone", parameters.name,
                           {"f_lo": f_lo, "tones": [(f_lo + TWO_TONE_IF[0], amplitude),
