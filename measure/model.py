@@ -13,7 +13,10 @@ from devmfrx_meas.cli import report  # noqa: E402
 from devmfrx_meas.errors import MeasureError  # noqa: E402
 
 
-def compute():
+WITHOUT_TRANSISTORS = "--without-transistors"
+
+
+def compute(transistors):
     from devmfrx_meas.model_bench import figures
 
     settings = {}
@@ -27,8 +30,17 @@ def compute():
     except ValueError:
         raise MeasureError(f"SIGNOFF_F_LO is '{settings['SIGNOFF_F_LO']}'") from None
     return figures(Path.cwd(), Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_HEADER"],
-                   settings["SIGNOFF_NETLIST"], f_lo)
+                   settings["SIGNOFF_NETLIST"], f_lo, transistors)
+
+
+def main(arguments):
+    if arguments not in ([], [WITHOUT_TRANSISTORS]):
+        print(f"model: unknown arguments '{' '.join(arguments)}', "
+              f"expected none or {WITHOUT_TRANSISTORS}", file=sys.stderr)
+        return 1
+    transistors = not arguments
+    return report("model" if transistors else "model_fit", lambda: compute(transistors))
 
 
 if __name__ == "__main__":
-    sys.exit(report("model", compute))
+    sys.exit(main(sys.argv[1:]))

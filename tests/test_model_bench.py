@@ -3,13 +3,18 @@
 # =============================================================================
 
 import math
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
+from conftest import MEASURE, ROOT
+from devmfrx_meas import model_bench
 from devmfrx_meas.datafile import read_table
 from devmfrx_meas.errors import MeasureError
 from devmfrx_meas.model_bench import Runs, echoed, emf_amplitude, model_gain
+from devmfrx_meas.model_params import PARAMETER_ORDER
 
 F_LO = 1e9
 F_IF = 10e6
@@ -102,3 +107,81 @@ def test_spice_error_fails(tmp_path):
 def test_missing_header_fails(tmp_path):
     with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
         Runs(tmp_path, tmp_path, tmp_path / "none.spice", tmp_path / "none.spice")
+
+
+# ---- with and without the whole receiver ---------------------------------------
+
+def stub_runs(monkeypatch, dat, f_lo, model_gain_linear, transistor_db):
+    """Block runs, model runs and the receiver run replaced by known answers."""
+    calls = []
+    values = {name: 1.0 for name in PARAMETER_ORDER}
+
+    def model(self, name, parameters, tones, start, stop, steps=64):
+        calls.append(name)
+        time = np.arange(6401) * STEP + start
+        rf = 1e-3 * np.cos(2 * np.pi * (f_lo + F_IF) * time)
+        output = model_gain_linear * 1e-3 * np.cos(2 * np.pi * F_IF * time)
+        return read_table(dat(f"{name}.dat", {"time": time, "rf": rf, "bbi_p": output / 2,
+                                               "bbi_n": -output / 2}))
+
+    def receiver(runs):
+        calls.append("model_receiver")
+        return transistor_db
+
+    monkeypatch.setattr(model_bench, "block_parameters", lambda runs, f_lo: (values, 1.0))
+    monkeypatch.setattr(model_bench.Runs, "model", model)
+    monkeypatch.setattr(model_bench, "transistor_gain", receiver)
+    return calls
+
+
+def stub_figures(tmp_path, f_lo, transistors):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return dict(model_bench.figures(tmp_path, tmp_path, header, header, f_lo, transistors))
+
+
+def test_agreement_against_the_receiver_run(tmp_path, dat, monkeypatch):
+    calls = stub_runs(monkeypatch, dat, 5e8, 48.0, 30.0)
+    figures = stub_figures(tmp_path, 5e8, True)
+    assert calls == ["model_tone", "model_receiver"]
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(48.0), abs=1e-3)
+    assert figures["transistor_gain_db"] == 30.0
+    assert figures["gain_error_db"] == pytest.approx(20 * math.log10(48.0) - 30.0, abs=1e-3)
+
+
+def test_agreement_is_absolute_either_way(tmp_path, dat, monkeypatch):
+    stub_runs(monkeypatch, dat, 5e8, 24.0, 30.0)
+    figures = stub_figures(tmp_path, 5e8, True)
+    assert figures["gain_error_db"] == pytest.approx(30.0 - 20 * math.log10(24.0), abs=1e-3)
+
+
+def test_model_alone_makes_no_receiver_or_two_tone_run(tmp_path, dat, monkeypatch):
+    calls = stub_runs(monkeypatch, dat, F_LO, 48.0, 30.0)
+    figures = stub_figures(tmp_path, F_LO, False)
+    assert calls == ["model_tone"]
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(48.0), abs=1e-3)
+    assert "gain_error_db" not in figures and "iip3_dbm" not in figures
+    assert figures["r_on_ohm"] == 1.0
+
+
+# ---- command line ---------------------------------------------------------------
+
+def run_model(*arguments):
+    return subprocess.run([sys.executable, str(MEASURE / "model.py"), *arguments], cwd=ROOT,
+                          env={"PATH": "/usr/bin:/bin"}, text=True, capture_output=True)
+
+
+def test_unknown_argument_is_refused():
+    finished = run_model("--without-transistor")
+    assert finished.returncode == 1
+    assert finished.stdout == ""
+    assert "--without-transistor'" in finished.stderr
+
+
+@pytest.mark.parametrize("arguments, label", [((), "model:"),
+                                              (("--without-transistors",), "model_fit:")])
+def test_missing_setting_fails_under_its_bench(arguments, label):
+    finished = run_model(*arguments)
+    assert finished.returncode == 1
+    assert finished.stdout == ""
+    assert finished.stderr.startswith(label) and "SIGNOFF_DIR is not set" in finished.stderr
