@@ -40,9 +40,11 @@ let vth_switch = @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 set vth_value = $&vth_switch
 echo "switch threshold $vth_value V at $bb_value V"
 
-* The output common mode settles from the LO's start within about 150 ns,
-* where the IF period on record starts. A step limit of 10 ps holds gain, S11
-* and the conduction window at their 5 ps values; 20 ps does not.
+* The switches' gate charge lifts each baseband node while it conducts, which
+* no operating point holds, so the output common mode settles for about
+* 150 ns after the LO starts. The IF period on record starts there. A step
+* limit of 10 ps holds gain, S11 and the conduction window at their 5 ps
+* values; 20 ps does not.
 tran 5p 252n 150n 10p
 let rf    = v(rf)
 let irf   = i(vrfsense)
