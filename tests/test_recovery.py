@@ -186,16 +186,36 @@ def test_loss_settles_from_the_return(dat, tau_idd, tau_cm, expected_ns):
     assert result["settle_ns"] == pytest.approx(expected_ns, abs=1.0)
 
 
+# The pulse rises at 3.3 us while vsup is 0.9 V, so it crosses half the
+# instantaneous supply 11.1 ns before its mid-point.
+EARLY_RISE = 0.0111111e-6
+
+
 def test_loss_bypass_pulse_spanning_the_return(dat):
     result = loss_figures(dat)
     assert result["bypass_fired"] == 1
-    assert result["bypass_us"] == pytest.approx(5.0, abs=1e-6)
+    assert result["bypass_us"] == pytest.approx(5.0 + EARLY_RISE * 1e6, abs=1e-6)
 
 
 def test_loss_short_pulse(dat):
     result = loss_figures(dat, settle_at=(3.3e-6, 3.88e-6))
-    assert result["bypass_us"] == pytest.approx(0.58, abs=1e-6)
+    assert result["bypass_us"] == pytest.approx(0.58 + EARLY_RISE * 1e6, abs=1e-6)
     assert result["ready_ns"] == result["settle_ns"]
+
+
+# A dip to half supply from 2 to 12 us: settle follows vdd at exactly half
+# the operating supply through the dip and stays high 6 us after the return.
+def test_loss_pulse_through_a_half_supply_dip(dat):
+    time = samples(75e-6)
+    supply = np.interp(time, [0, 2.0e-6, 2.2e-6, 11.8e-6, 12.0e-6, time[-1]],
+                       [SUPPLY, SUPPLY, SUPPLY / 2, SUPPLY / 2, SUPPLY, SUPPLY])
+    settle = np.where(time < 2.1e-6, 0.0, np.minimum(supply, pulse(time, 2.1e-6, 18.0e-6)))
+    result = loss_figures(dat, back=12.0e-6, tau_idd=0.5e-6, tau_cm=0.5e-6,
+                          vsup=supply, vsettle=settle)
+    start = 11.8e-6 + 0.2e-6 * 0.8
+    assert result["bypass_fired"] == 1
+    assert result["bypass_us"] == pytest.approx(18.0 - 2.1, abs=0.02)
+    assert result["ready_ns"] == pytest.approx((18.0e-6 - start) * 1e9, abs=1.0)
 
 
 # The pulse spans the return and ends 4.92 us after vsup crosses 90%.

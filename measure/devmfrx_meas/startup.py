@@ -96,41 +96,42 @@ def settling(table, op_table, edge="vsup", fraction=SUPPLY_FRACTION):
     return start, (max(excursions) - start) * 1e9, point
 
 
-def pulse_edges(table, supply):
+def pulse_edges(table):
     """Rise and fall times of the bypass pulse through half the supply, in pairs.
 
-    A pulse already high when the record begins rises at the first sample.
+    The level is half the supply at each instant, because settle is a logic
+    output of the bias block and follows vdd down during a partial loss. A
+    pulse already high when the record begins rises at the first sample.
     """
     time = table.column("time")
-    signal = table.column(PULSE)
-    level = supply / 2
-    high = signal > level
+    above = table.column(PULSE) - table.column("vsup") / 2
+    high = above > 0
     if high[-1]:
         raise MeasureError(f"{PULSE} is still high at the last sample, so the pulse has no end")
 
-    rises = [crossing(time, signal, k, level) for k in np.flatnonzero(~high[:-1] & high[1:])]
-    falls = [crossing(time, signal, k, level) for k in np.flatnonzero(high[:-1] & ~high[1:])]
+    rises = [crossing(time, above, k, 0.0) for k in np.flatnonzero(~high[:-1] & high[1:])]
+    falls = [crossing(time, above, k, 0.0) for k in np.flatnonzero(high[:-1] & ~high[1:])]
     if high[0]:
         rises.insert(0, float(time[0]))
     return rises, falls
 
 
-def bypass_pulse(table, supply, start):
+def bypass_pulse(table, start):
     """Length in s of the first bypass pulse that ends after start, 0 if none."""
-    for begin, end in zip(*pulse_edges(table, supply)):
+    for begin, end in zip(*pulse_edges(table)):
         if end > start:
             return end - begin
     return 0.0
 
 
-def ready_ns(table, supply, start, settle_ns):
+def ready_ns(table, start, settle_ns):
     """Later of the settling time and the last end of the bypass pulse, in ns after start.
 
     The operating point can settle while the bypass still shorts the
     auxiliary gate resistors, so the coupling high-pass, and with it the
     noise at low IF, is not yet final.
     """
-    _, falls = pulse_edges(table, supply)
+    _, falls = pulse_edges(table)
     ends = [end for end in falls if end > start]
     if not ends:
         return settle_ns
@@ -140,10 +141,10 @@ def ready_ns(table, supply, start, settle_ns):
 def recovery(table, op_table, edge, fraction):
     """Settling and ready time from the last rise of edge, and the bypass pulse after it."""
     start, settle_ns, point = settling(table, op_table, edge, fraction)
-    pulse = bypass_pulse(table, point["vsup"], start)
+    pulse = bypass_pulse(table, start)
     return [
         ("settle_ns", settle_ns),
-        ("ready_ns", ready_ns(table, point["vsup"], start, settle_ns)),
+        ("ready_ns", ready_ns(table, start, settle_ns)),
         ("bypass_fired", float(pulse > 0)),
         ("bypass_us", pulse * 1e6),
     ]
@@ -153,6 +154,6 @@ def measure(table, op_table):
     start, settle_ns, point = settling(table, op_table)
     return [
         ("settle_ns", settle_ns),
-        ("ready_ns", ready_ns(table, point["vsup"], start, settle_ns)),
+        ("ready_ns", ready_ns(table, start, settle_ns)),
         ("op_supply_ma", point["m_idd"] * 1e3),
     ]
