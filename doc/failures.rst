@@ -88,6 +88,15 @@ output carries 119 fF of drawn wiring, about half of it from drain stripes to
 the vdd source stripes inside M4 and M2P. The compensation capacitor is now
 8 units (13.6 pF) instead of 6.
 
+**Output offset under mismatch.** In 40 samples of the mismatch bench at tt
+with the extracted TIA, the differential output offset reached -83.5 mV at
+mean -3 sigma on I and 76.2 mV at mean +3 sigma on Q, against 50 mV. Each
+half's auxiliary nfet and pfet take their currents from separate bias diodes,
+so their mismatch, with that of M1 and the M3 to M4 mirror, flows into the
+0.8 kohm output; M2N alone gave half of the variance. A servo pair on the
+outputs now steers the M2P gate bias of the two halves through R_g, and the
+same run on the schematic gives 3 sigma near 10 mV.
+
 4. Bias
 -------
 
@@ -116,6 +125,19 @@ were still 1.2% off when the bypass released after a 10 us loss at ss_cold,
 because the W 1 um bypass switch has only 0.85 V of gate drive there (a time
 constant near 2 us). The ramp's charging pfet is now L 8 um, which lengthens
 the pulse to 8.4 to 12 us.
+
+**I/Q gain difference under mismatch.** In 40 samples of the mismatch bench at
+tt on the schematic the I/Q gain difference had a sigma of 0.25 dB, and one
+sample's image rejection was 29.1 dB. The running mixer ties the four baseband
+nodes at DC, so a difference between the I and Q CG currents moves the M1
+currents by gm1 times their gate difference, and MPCGI and MPCGQ (W 10 L 1)
+gave two thirds of the variance. They are now W 40 L 4 from a master of their
+own, which gives 0.14 dB.
+
+**Long CG mirror out of headroom.** A first CG mirror of W 20 L 8, for a low
+gm/I, gave 14.8 uA at ss_cold and 17.2 uA at ss_hot instead of 19 to 20 uA, because
+its 0.5 V overdrive left no saturation margin below the CG replica at 1.62 V.
+The mirror is now W 40 L 4, at the overdrive of the other mirrors.
 
 5. TIA layout
 -------------
@@ -172,6 +194,19 @@ Charging it through the switches kicked the output common mode up to 1.7 V,
 and it was still rising by 30 to 47 mV across the IF period on record. The
 record now starts at 300 ns instead of 100 ns, and the drift is held by its own
 row (under 1 mV).
+
+**Short mismatch bench against the whole receiver.** The first short bench fed
+each TIA through the DC-blocked on-state source and gave an I/Q gain sigma of
+0.11 dB in 40 samples at tt on the schematic, against 0.30 dB in
+whole-receiver samples. The running mixer passes a DC difference between its
+baseband nodes as it passes the IF, so the source now has no DC block and only
+the common mode of the four nodes floats, which gives 0.25 dB.
+
+**Idle TIAs in the LO transient.** Some mismatch samples of the short bench
+took 17 to 30 Newton iterations a step and ran for 15 minutes, against three
+a step for the same transient without the TIAs. The TIAs and the bias block are powered
+down before the LO transient, which needs only the buffers and the switch
+gates.
 
 7. Real-number model
 --------------------

@@ -47,24 +47,24 @@ C {lab_pin.sym} 20 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vdd}
 T {W 10 L 1: 20 uA unit, low overdrive for headroom into the TIA diodes} 60 -310 0 0 0.2 0.2 {}
 T {Common-gate replica and CMFB tail currents, 20 uA each} 600 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MPCGI L=1 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MPCGI L=4 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 1 {name=l13 lab=bn_cg_i}
-C {lab_pin.sym} 580 -700 0 0 {name=l14 lab=pb}
+C {lab_pin.sym} 580 -700 0 0 {name=l14 lab=pbcg}
 C {lab_pin.sym} 620 -730 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 -700 0 1 {name=l16 lab=vdd}
-T {1:1 of MP0} 660 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MPCGQ L=1 W=10 nf=1 mult=1
+T {W 40 L 4, 1:1 of MP0B: 16x the area of MP0, since the I/Q CG current difference set most of the I/Q gain difference} 660 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MPCGQ L=4 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 1 {name=l17 lab=bn_cg_q}
-C {lab_pin.sym} 580 -500 0 0 {name=l18 lab=pb}
+C {lab_pin.sym} 580 -500 0 0 {name=l18 lab=pbcg}
 C {lab_pin.sym} 620 -530 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 620 -500 0 1 {name=l20 lab=vdd}
-T {1:1 of MP0} 660 -510 0 0 0.2 0.2 {}
+T {W 40 L 4, 1:1 of MP0B} 660 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPCMI L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -352,3 +352,21 @@ C {lab_pin.sym} 4780 200 0 0 {name=l230 lab=sup_low}
 C {lab_pin.sym} 4820 230 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 4820 200 0 1 {name=l232 lab=vss}
 T {W 2: empties C_por in the 60 ns below trip of a 200 ns supply return} 4860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1B L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l400 lab=pbcg}
+C {lab_pin.sym} -20 -100 0 0 {name=l401 lab=ibias}
+C {lab_pin.sym} 20 -70 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 20 -100 0 1 {name=l403 lab=vss}
+T {1:1, feeds the CG master} 60 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP0B L=4 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l404 lab=pbcg}
+C {lab_pin.sym} -20 100 0 0 {name=l405 lab=pbcg}
+C {lab_pin.sym} 20 70 0 1 {name=l406 lab=vdd}
+C {lab_pin.sym} 20 100 0 1 {name=l407 lab=vdd}
+T {CG master, W 40 L 4: the MP0 overdrive at the CG mirrors' length, so L 4 keeps their ratio} 60 90 0 0 0.2 0.2 {}

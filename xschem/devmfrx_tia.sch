@@ -99,7 +99,7 @@ C {lab_pin.sym} 400 -470 0 1 {name=l33 sig_type=std_logic lab=g2np}
 C {lab_pin.sym} 380 -500 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {R_g 3.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 36 us, bypassed at power-up} 340 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -500 0 0 {name=RGPP L=2623.94 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -530 0 1 {name=l35 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 800 -530 0 1 {name=l35 sig_type=std_logic lab=bpp}
 C {lab_pin.sym} 800 -470 0 1 {name=l36 sig_type=std_logic lab=g2pp}
 C {lab_pin.sym} 780 -500 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {R_g 2.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 38 us, bypassed at power-up} 740 -455 0 0 0.2 0.2 {}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1600 -470 0 1 {name=l75 sig_type=std_logic lab=g2nn}
 C {lab_pin.sym} 1580 -500 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {R_g 3.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 36 us, bypassed at power-up} 1540 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -500 0 0 {name=RGPN L=2623.94 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 -530 0 1 {name=l77 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 2000 -530 0 1 {name=l77 sig_type=std_logic lab=bpn}
 C {lab_pin.sym} 2000 -470 0 1 {name=l78 sig_type=std_logic lab=g2pn}
 C {lab_pin.sym} 1980 -500 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {R_g 2.6 Mohm: NF 6.5 dB down to 1 MHz IF, tau 38 us, bypassed at power-up} 1940 -455 0 0 0.2 0.2 {}
@@ -240,16 +240,16 @@ C {lab_pin.sym} 2520 -770 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -800 0 0 {name=l99 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 2520 -800 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {aux nfet bias diode, one finger of M2N: 1:28 from 40 uA} 2440 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -800 0 0 {name=M6P L=0.25 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -800 0 0 {name=M6P L=0.25 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -830 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 -770 0 1 {name=l102 sig_type=std_logic lab=bp_aux}
-C {lab_pin.sym} 2880 -800 0 0 {name=l103 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 2880 -800 0 0 {name=l103 sig_type=std_logic lab=bpg}
 C {lab_pin.sym} 2920 -800 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {aux pfet bias diode, one finger of M2P: 1:30 from 40 uA} 2840 -755 0 0 0.2 0.2 {}
+T {aux pfet bias, two fingers of M2P: 1:15 from 80 uA, gate at the mean of the M2P gates} 2840 -755 0 0 0.2 0.2 {}
 T {common-mode feedback amplifier} 3400 -1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -800 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -344,7 +344,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l905 sig_type=std_logic lab=g2pp}
 C {lab_pin.sym} 780 -200 0 0 {name=l906 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 820 -170 0 1 {name=l907 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 820 -170 0 1 {name=l907 sig_type=std_logic lab=bpp}
 C {lab_pin.sym} 820 -200 0 1 {name=l908 sig_type=std_logic lab=vss}
 T {R_g bypass at power-up, W 1: a few kohm on, far below R_g} 740 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MSNN L=0.15 W=1 nf=1 mult=1
@@ -362,6 +362,57 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l913 sig_type=std_logic lab=g2pn}
 C {lab_pin.sym} 1980 -200 0 0 {name=l914 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 2020 -170 0 1 {name=l915 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 2020 -170 0 1 {name=l915 sig_type=std_logic lab=bpn}
 C {lab_pin.sym} 2020 -200 0 1 {name=l916 sig_type=std_logic lab=vss}
 T {R_g bypass at power-up, W 1: a few kohm on, far below R_g} 1940 -155 0 0 0.2 0.2 {}
+T {offset servo: out_p - out_n steers the M2P gate bias through R_g} 5000 -1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 -1400 0 0 {name=MVP L=0.5 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5020 -1430 0 1 {name=l920 sig_type=std_logic lab=bpn}
+C {lab_pin.sym} 5020 -1370 0 1 {name=l921 sig_type=std_logic lab=vtl}
+C {lab_pin.sym} 4980 -1400 0 0 {name=l922 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 5020 -1400 0 1 {name=l923 sig_type=std_logic lab=vss}
+T {servo pair, W 16 L 0.5 lvt: 20 uA, 8 um2 for 2.7 mV offset, low VGS for the tail at ss_cold} 4940 -1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5400 -1400 0 0 {name=MVN L=0.5 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5420 -1430 0 1 {name=l924 sig_type=std_logic lab=bpp}
+C {lab_pin.sym} 5420 -1370 0 1 {name=l925 sig_type=std_logic lab=vtl}
+C {lab_pin.sym} 5380 -1400 0 0 {name=l926 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 5420 -1400 0 1 {name=l927 sig_type=std_logic lab=vss}
+T {servo pair, drains crossed: a high out_p lowers g2pn} 5340 -1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -1100 0 0 {name=MVT L=0.5 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 -1130 0 1 {name=l928 sig_type=std_logic lab=vtl}
+C {lab_pin.sym} 5220 -1070 0 1 {name=l929 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5180 -1100 0 0 {name=l930 sig_type=std_logic lab=bn_cm}
+C {lab_pin.sym} 5220 -1100 0 1 {name=l931 sig_type=std_logic lab=vss}
+T {servo tail 40 uA, 2:1 of M7; with the 40 uA bp_aux sink M6P carries 80 uA} 5140 -1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5000 -800 0 0 {name=RDP L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 5000 -830 0 1 {name=l932 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 5000 -770 0 1 {name=l933 sig_type=std_logic lab=bpp}
+C {lab_pin.sym} 4980 -800 0 0 {name=l934 sig_type=std_logic lab=vss}
+T {servo load 4.8 kohm, kit width 1.41: gm R near 1.8, loop gain near 18 below 5 kHz} 4940 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5400 -800 0 0 {name=RDN L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -830 0 1 {name=l935 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 5400 -770 0 1 {name=l936 sig_type=std_logic lab=bpn}
+C {lab_pin.sym} 5380 -800 0 0 {name=l937 sig_type=std_logic lab=vss}
+T {servo load, n side} 5340 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -500 0 0 {name=RAP L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5000 -530 0 1 {name=l938 sig_type=std_logic lab=bpp}
+C {lab_pin.sym} 5000 -470 0 1 {name=l939 sig_type=std_logic lab=bpg}
+C {lab_pin.sym} 4980 -500 0 0 {name=l940 sig_type=std_logic lab=vss}
+T {mean of bpp and bpn for the M6P gate, 50 kohm, far above R_d} 4940 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -500 0 0 {name=RAN L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -530 0 1 {name=l941 sig_type=std_logic lab=bpn}
+C {lab_pin.sym} 5400 -470 0 1 {name=l942 sig_type=std_logic lab=bpg}
+C {lab_pin.sym} 5380 -500 0 0 {name=l943 sig_type=std_logic lab=vss}
+T {mean of bpp and bpn, n side} 5340 -455 0 0 0.2 0.2 {}
