@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test model-lint signoff check conversion ntr-sweep schematic-run noise-shares iip3 nf-sweep plots clean
+.PHONY: all netlists test model-lint signoff check conversion ntr-sweep schematic-run noise-shares iip3 nf-sweep mismatch plots clean
 
 all: netlists
 
@@ -112,6 +112,24 @@ build/crossings/%.log: netlists
 	signoff sim sweeps/crossings.toml $(call crossing_part,1) --corner $(call crossing_part,2) \
 	    $(if $(call crossing_part,3),--at $(crossing_at)=$(call crossing_part,3)) \
 	    --schematic --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
+
+# ---- whole-receiver mismatch samples, outside CI ----------------------------
+# Conversion runs at tt and 1 GHz with the extracted TIA, set beside the short
+# mismatch bench that CI samples. Results, misses included, are recorded in
+# sweeps/mismatch.txt. A miss makes signoff sim exit 1, so its status is
+# ignored and the table script fails instead on a sample that gave no figures.
+MISMATCH_SAMPLES := 24
+
+mismatch: netlists layout
+	@mkdir -p build/mismatch
+	-signoff sim sweeps/mismatch.toml conversion --corner tt --at f_lo=1e9 \
+	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/receiver > build/mismatch/receiver.log 2>&1
+	-signoff sim signoff/devmfrx.toml mismatch --corner tt --at f_lo=1e9 \
+	    --samples 40 -j 2 --out build/mismatch/short > build/mismatch/short.log 2>&1
+	$(PYTHON) sweeps/mismatch_table.py build/mismatch/receiver.log build/mismatch/short.log \
+	    > build/mismatch/mismatch.txt
+	mv build/mismatch/mismatch.txt sweeps/mismatch.txt
+	@sed -n '/^## Whole/,$$p' sweeps/mismatch.txt
 
 # ---- layout of the I-channel TIA --------------------------------------------
 # Magic draws the cell in build/layout in a second or two, so the GDS is always

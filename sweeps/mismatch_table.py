@@ -1,0 +1,170 @@
+# ============================================================================
+# mismatch_table.py: whole-receiver mismatch samples beside the short bench
+# ============================================================================
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)$")
+SAMPLE = re.compile(r"_sample_(\d+)$")
+RUNS = re.compile(r"^Not a sign-off\. (.*); runs in (\S+)$")
+
+LIMIT_DB = 30.0
+RECEIVER = ("conversion", ["image_rejection_db", "gain_db", "gain_q_db",
+                           "offset_i_mv", "offset_q_mv"])
+SHORT = ("mismatch", ["image_rejection_db", "gain_diff_db", "offset_i_mv", "offset_q_mv"])
+
+
+class MismatchError(Exception):
+    pass
+
+
+# ---- runs ---------------------------------------------------------------------
+
+def read_log(path):
+    """Netlists and run folder that a signoff sim log names."""
+    text = Path(path).read_text()
+    found = [match.groups() for match in map(RUNS.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise MismatchError(f"{path}: no single line naming the netlists and the runs")
+    netlists, runs = found[0]
+    return netlists, Path(runs)
+
+
+def read_figures(path, names):
+    if not path.is_file():
+        raise MismatchError(f"{path}: no measurement, so the run gave no figures")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise MismatchError(f"{path}: line {number} is not a figure: {line.strip()}")
+        figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MismatchError(f"{path}: {', '.join(missing)} not printed")
+    return figures
+
+
+def read_samples(runs, bench, names):
+    """Figures of every sample of a bench, by sample number."""
+    folder = runs / bench
+    samples = {}
+    for run in sorted(folder.glob("*")) if folder.is_dir() else []:
+        match = SAMPLE.search(run.name)
+        if run.is_dir() and match:
+            samples[int(match.group(1))] = read_figures(run / "post.log", names)
+    if not samples:
+        raise MismatchError(f"{folder}: no sample runs")
+    expected = list(range(1, len(samples) + 1))
+    if sorted(samples) != expected:
+        raise MismatchError(f"{folder}: samples {sorted(samples)} are not 1 to {len(samples)}")
+    return [samples[number] for number in expected]
+
+
+# ---- statistics -----------------------------------------------------------------
+
+def summary(rejection, gain, offset_i, offset_q):
+    met = sum(value >= LIMIT_DB for value in rejection)
+    spread = [statistics.stdev(values) if len(values) > 1 else math.nan
+              for values in (gain, offset_i, offset_q)]
+    return {
+        "samples": len(rejection),
+        "median": statistics.median(rejection),
+        "worst": min(rejection),
+        "met": met,
+        "gain_sigma": spread[0],
+        "offset_i": (statistics.fmean(offset_i), spread[1]),
+        "offset_q": (statistics.fmean(offset_q), spread[2]),
+    }
+
+
+def summary_lines(whole, short):
+    def both(label, form):
+        return f"# {label:<34}{form(whole):<18}{form(short)}"
+
+    def offset(key):
+        def form(stats):
+            mean, sigma = stats[key]
+            if math.isnan(sigma):
+                return f"{mean:.1f}, one sample"
+            return f"{mean - 3 * sigma:.1f} to {mean + 3 * sigma:.1f}"
+        return form
+
+    def sigma(stats):
+        return "one sample" if math.isnan(stats["gain_sigma"]) else f"{stats['gain_sigma']:.3f}"
+
+    return [
+        f"# {'':<34}{'whole receiver':<18}short bench",
+        both("samples", lambda stats: f"{stats['samples']}"),
+        both("image rejection median (dB)", lambda stats: f"{stats['median']:.1f}"),
+        both("image rejection worst (dB)", lambda stats: f"{stats['worst']:.1f}"),
+        both("image rejection at least 30 dB", lambda stats:
+             f"{stats['met']} of {stats['samples']} "
+             f"({100 * stats['met'] / stats['samples']:.1f}%)"),
+        both("I/Q gain difference sigma (dB)", sigma),
+        both("offset I mean -/+ 3 sigma (mV)", offset("offset_i")),
+        both("offset Q mean -/+ 3 sigma (mV)", offset("offset_q")),
+    ]
+
+
+# ---- table ------------------------------------------------------------------------
+
+def format_table(receiver_log, short_log):
+    netlists, receiver_runs = read_log(receiver_log)
+    short_netlists, short_runs = read_log(short_log)
+    if short_netlists != netlists:
+        raise MismatchError(f"the two runs used different netlists: '{netlists}' "
+                            f"and '{short_netlists}'")
+    receiver = read_samples(receiver_runs, *RECEIVER)
+    short = read_samples(short_runs, *SHORT)
+
+    lines = [f"# Generated by make mismatch: conversion bench at tt and 1 GHz LO, "
+             f"{len(receiver)} whole-receiver mismatch samples, beside {len(short)} samples "
+             f"of the mismatch bench; netlists: {netlists}",
+             "",
+             f"{'sample':<8}{'image_rejection_db':<20}{'gain_q_db - gain_db':<21}"
+             f"{'offset_i_mv':<13}offset_q_mv"]
+    misses = []
+    for number, figures in enumerate(receiver, 1):
+        rejection = figures["image_rejection_db"]
+        mark = "" if rejection >= LIMIT_DB else " MISSED"
+        if mark:
+            misses.append(f"sample {number}: image rejection {rejection:.2f} dB, "
+                          f"below {LIMIT_DB:g} dB")
+        lines.append(f"{number:<8}{f'{rejection:.2f}{mark}':<20}"
+                     f"{figures['gain_q_db'] - figures['gain_db']:<21.3f}"
+                     f"{figures['offset_i_mv']:<13.2f}{figures['offset_q_mv']:.2f}")
+
+    whole_stats = summary([f["image_rejection_db"] for f in receiver],
+                          [f["gain_q_db"] - f["gain_db"] for f in receiver],
+                          [f["offset_i_mv"] for f in receiver],
+                          [f["offset_q_mv"] for f in receiver])
+    short_stats = summary([f["image_rejection_db"] for f in short],
+                          [f["gain_diff_db"] for f in short],
+                          [f["offset_i_mv"] for f in short],
+                          [f["offset_q_mv"] for f in short])
+    lines += ["", "## Whole receiver against the short bench"]
+    lines += summary_lines(whole_stats, short_stats)
+    lines += ["", "## Misses"]
+    lines += misses or ["none"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- command line ---------------------------------------------------------------
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise SystemExit("usage: mismatch_table.py RECEIVER_LOG SHORT_LOG")
+    try:
+        sys.stdout.write(format_table(*arguments))
+    except (MismatchError, OSError) as error:
+        raise SystemExit(f"mismatch_table: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
