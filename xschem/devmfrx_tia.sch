@@ -240,16 +240,26 @@ C {lab_pin.sym} 2520 -770 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -800 0 0 {name=l99 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 2520 -800 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {aux nfet bias diode, one finger of M2N: 1:28 from 40 uA} 2440 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -800 0 0 {name=M6P L=0.25 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -800 0 0 {name=M6PP L=0.25 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -830 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 -770 0 1 {name=l102 sig_type=std_logic lab=bp_aux}
-C {lab_pin.sym} 2880 -800 0 0 {name=l103 sig_type=std_logic lab=bpg}
+C {lab_pin.sym} 2880 -800 0 0 {name=l103 sig_type=std_logic lab=bpp}
 C {lab_pin.sym} 2920 -800 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {aux pfet bias, two fingers of M2P: 1:15 from 80 uA, gate at the mean of the M2P gates} 2840 -755 0 0 0.2 0.2 {}
+T {aux pfet bias, one finger of M2P: 1:30 from half the 80 uA, gate on the p half's M2P gates} 2840 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -500 0 0 {name=M6PN L=0.25 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -530 0 1 {name=l945 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 -470 0 1 {name=l946 sig_type=std_logic lab=bp_aux}
+C {lab_pin.sym} 2880 -500 0 0 {name=l947 sig_type=std_logic lab=bpn}
+C {lab_pin.sym} 2920 -500 0 1 {name=l948 sig_type=std_logic lab=vdd}
+T {its n-half twin: the two carry the servo's common mode and ignore its difference} 2840 -455 0 0 0.2 0.2 {}
 T {common-mode feedback amplifier} 3400 -1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -800 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -395,7 +405,7 @@ C {lab_pin.sym} 5220 -1130 0 1 {name=l928 sig_type=std_logic lab=vtl}
 C {lab_pin.sym} 5220 -1070 0 1 {name=l929 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5180 -1100 0 0 {name=l930 sig_type=std_logic lab=bn_cm}
 C {lab_pin.sym} 5220 -1100 0 1 {name=l931 sig_type=std_logic lab=vss}
-T {servo tail 40 uA, 2:1 of M7; with the 40 uA bp_aux sink M6P carries 80 uA} 5140 -1055 0 0 0.2 0.2 {}
+T {servo tail 40 uA, 2:1 of M7; with the 40 uA bp_aux sink M6PP and M6PN carry 80 uA} 5140 -1055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 5000 -800 0 0 {name=RDP L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 -830 0 1 {name=l932 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 5000 -770 0 1 {name=l933 sig_type=std_logic lab=bpp}
@@ -406,13 +416,3 @@ C {lab_pin.sym} 5400 -830 0 1 {name=l935 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 5400 -770 0 1 {name=l936 sig_type=std_logic lab=bpn}
 C {lab_pin.sym} 5380 -800 0 0 {name=l937 sig_type=std_logic lab=vss}
 T {servo load, n side} 5340 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5000 -500 0 0 {name=RAP L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 5000 -530 0 1 {name=l938 sig_type=std_logic lab=bpp}
-C {lab_pin.sym} 5000 -470 0 1 {name=l939 sig_type=std_logic lab=bpg}
-C {lab_pin.sym} 4980 -500 0 0 {name=l940 sig_type=std_logic lab=vss}
-T {mean of bpp and bpn for the M6P gate, 50 kohm, far above R_d} 4940 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -500 0 0 {name=RAN L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 5400 -530 0 1 {name=l941 sig_type=std_logic lab=bpn}
-C {lab_pin.sym} 5400 -470 0 1 {name=l942 sig_type=std_logic lab=bpg}
-C {lab_pin.sym} 5380 -500 0 0 {name=l943 sig_type=std_logic lab=vss}
-T {mean of bpp and bpn, n side} 5340 -455 0 0 0.2 0.2 {}
