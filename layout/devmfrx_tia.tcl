@@ -254,6 +254,9 @@ set y_settle   54.3
 set y_vctl     55.1
 set y_bp_aux   55.9
 set y_bn_aux   56.7
+set y_bpp      42.6     ;# servo tracks on met4: p side M2P gate bias
+set y_bpn      41.6     ;# n side M2P gate bias
+set y_vtl      32.0     ;# servo pair sources
 set y_pin      58.2     ;# vias onto resistor ends and capacitor plates
 set res_base   57.2     ;# bottom of every resistor under the field
 set field_y0   59.7     ;# bottom of the capacitor field
@@ -292,6 +295,9 @@ proc seq {from to {step 1}} {
 proc half {h} {
     global row_a row_b row_n row_p y_out y_vdd y_settle y_vctl y_bp_aux y_bn_aux
     global y_pin res_base field_y0 col_a col_b col_c t_in t_out t_d1 quad_a quad_b
+    global y_bpp y_bpn y_vtl
+    set y_own   [expr {$h eq "p" ? $y_bpp : $y_bpn}]
+    set y_other [expr {$h eq "p" ? $y_bpn : $y_bpp}]
     set ::mirror [expr {$h eq "n"}]
 
     # ---- capacitor field: C_c units over the half's own side ---------------
@@ -315,6 +321,10 @@ proc half {h} {
     mos msp$h sky130_fd_pr__nfet_01v8 -88.5 $row_n 1 1 0.15 viagt 0
     mos m1a$h sky130_fd_pr__nfet_01v8_lvt -$quad_a $row_a 10 5 0.25 viagt 0 viagb 0
     mos m1b$h sky130_fd_pr__nfet_01v8_lvt $quad_b $row_b 9 5 0.25 viagt 0 viagb 0
+
+    # ---- offset servo: load under the field, pair beside C_ntr --------------
+    device rd$h sky130_fd_pr__res_high_po_1p41 -36.0 $res_base -base l 10.5 nx 2 snake 1
+    mos mv$h sky130_fd_pr__nfet_01v8_lvt -10.0 35.5 6 4 0.5
 
     # ---- DC sink -----------------------------------------------------------
     device r1$h sky130_fd_pr__res_high_po_2p85 -95.0 $row_n l 11.89 nx 2 snake 1
@@ -483,8 +493,37 @@ proc half {h} {
     wire m2 0.3 $x $y_pin $x $y_bn_aux
     set x [res_pin rgp$h right $y_pin]
     stack $x $y_pin m1 m3
+    wire m3 0.5 $x $y_pin $x $y_own
+    via2 $x $y_bp_aux
+    via3 $x $y_own
+
+    # ---- servo load: outer end on the half's own bias, inner end on bp_aux --
+    wire m1 0.3 $x $y_pin [res_pin rd$h left $y_pin] $y_pin
+    set x [res_pin rd$h right $y_pin]
+    stack $x $y_pin m1 m3
     wire m3 0.5 $x $y_pin $x $y_bp_aux
     via2 $x $y_bp_aux
+
+    # ---- servo pair: gate on this half's output, drain on the other's bias --
+    # Sources on the bottom bus run down to the shared vtl line. Both rows
+    # of gate pads exist at L 0.5, and the top row carries the output.
+    set m mv$h
+    set ys [expr {35.5 - 1.0}]
+    set yd [expr {35.5 + 1.0}]
+    sd_bus $m {0 1 3 5 6} $ys 0.6
+    sd_bus $m {2 4} $yd 0.6
+    set gv [gate_strap $m {1 2 3 4} top]
+    dummies $m
+    wire m2 0.3 [sdx $m 1] $ys [sdx $m 1] $y_vtl
+    set xg -13.6
+    via3 $xg $y_out
+    wire m3 0.5 $xg $y_out $xg $gv
+    via2 $xg $gv
+    wire m2 0.26 $xg $gv [gx $m 1] $gv
+    set x [sdx $m 4]
+    via2 $x $yd
+    wire m3 0.5 $x $yd $x $y_other
+    via3 $x $y_other
 
     # ---- bypass switches: drains to g2, sources to the bias buses ----------
     # W is 1 um, so source and drain vias sit at different heights on their
@@ -580,7 +619,8 @@ mos m9  sky130_fd_pr__nfet_01v8_lvt -14.0 17.0 6 4 0.5
 mos m78 sky130_fd_pr__nfet_01v8 -23.0 17.0 4 4 0.5
 mos m10 sky130_fd_pr__pfet_01v8_lvt -17.0 27.5 6 2 1
 mos m6n sky130_fd_pr__nfet_01v8_lvt -29.0 27.5 1 3 0.25
-mos m6p sky130_fd_pr__pfet_01v8 24.0 28.0 1 10 0.25
+mos m6p sky130_fd_pr__pfet_01v8 24.0 28.0 2 10 0.25
+mos mvt sky130_fd_pr__nfet_01v8 -29.0 17.0 2 4 0.5
 
 # ============================================================================
 # Shared wiring
@@ -613,7 +653,9 @@ foreach x [list $col_c [expr {-$col_c}]] {
 
 # ---- bias buses between the PMOS rows and the field ------------------------
 wire m2 0.4 -132.485 $y_bn_aux 132.485 $y_bn_aux
-wire m2 0.4 -88.72 $y_bp_aux 88.72 $y_bp_aux
+wire m2 0.4 -88.72 $y_bp_aux -43.1 $y_bp_aux
+wire m2 0.4 -41.8 $y_bp_aux 41.8 $y_bp_aux
+wire m2 0.4 43.1 $y_bp_aux 88.72 $y_bp_aux
 wire m2 0.4 -50.0 $y_vctl 50.0 $y_vctl
 wire m2 0.4 -87.0 $y_settle 87.0 $y_settle
 
@@ -761,17 +803,47 @@ via1 [sdx $m 0] 27.0
 wire m2 0.26 [sdx $m 0] 27.0 -33.0 27.0
 via2 -33.0 27.0
 
+# M6P is two fingers, one on each half's M2P gate bias, with one drain on
+# bp_aux: finger 0 takes bpp from below and finger 1 bpn from above.
 set m m6p
 via1 [sdx $m 0] 32.0
+via1 [sdx $m 2] 32.0
+wire m2 0.3 [sdx $m 0] 32.0 [sdx $m 2] 32.0
 wire m2 0.3 [sdx $m 0] 32.0 [sdx $m 0] $y_vdd
 ring_via $m top [sdx $m 0]
 via1 [sdx $m 1] 24.0
-gvia [gx $m 0] [padbot $m]
-pad m1 [gx $m 0] [padtop $m] 0.2 0.115
-rect m2 23.84 22.55 24.43 24.13
+rect m2 23.84 23.115 24.585 24.13
 via2 24.4 23.3
 wire m3 0.5 24.4 23.3 24.4 $y_bp_aux
 via2 24.4 $y_bp_aux
+gvia [gx $m 0] [padbot $m]
+wire m2 0.26 21.5 [padbot $m] [gx $m 0] [padbot $m]
+via2 21.5 [padbot $m]
+wire m3 0.5 21.5 [padbot $m] 21.5 $y_bpp
+via3 21.5 $y_bpp
+gvia [gx $m 1] [padtop $m]
+wire m2 0.26 [gx $m 1] [padtop $m] 26.0 [padtop $m]
+via2 26.0 [padtop $m]
+wire m3 0.5 26.0 [padtop $m] 26.0 $y_bpn
+via3 26.0 $y_bpn
+
+# ---- servo tail beside the CMFB tail, gate on its bn_cm strap ---------------
+set m mvt
+sd_bus $m {0 2} 16.0 0.6
+set gt [gate_strap $m {0 1} top]
+wire m2 0.26 [gx $m 1] $gt [gx m78 1] $gt
+wire m2 0.6 [sdx $m 0] 16.0 -33.0 16.0
+via2 -33.0 16.0
+via1 [sdx $m 1] 18.0
+wire m2 0.3 [sdx $m 1] 18.0 -30.5 18.0
+via2 -30.5 18.0
+wire m3 0.5 -30.5 18.0 -30.5 $y_vtl
+via2 -30.5 $y_vtl
+
+# ---- servo tracks: vtl under C_ntr, each half's bias across the axis -------
+wire m2 0.4 -30.5 $y_vtl [expr {-[sdx mvp 1]}] $y_vtl
+wire m4 0.4 -43.1 $y_bpp 21.5 $y_bpp
+wire m4 0.4 [sdx mvp 4] $y_bpn 43.1 $y_bpn
 
 # ---- ports -----------------------------------------------------------------
 rect m4 -5.91 [expr {$y_cnp - 4.0}] -5.43 [expr {$y_cnp + 4.0}]
@@ -783,7 +855,7 @@ port cmi    m2 [gx m9 1] $ga
 port bn_cm  m2 [gx m78 1] $gm
 port bn_cg  m3 12.5 30.0
 port bn_aux m2 -60.0 $y_bn_aux
-port bp_aux m2 -60.0 $y_bp_aux
+port bp_aux m2 -20.0 $y_bp_aux
 port settle m2 -60.0 $y_settle
 port vdd    m2 -30.0 $y_vdd
 port vss    m2 -60.0 0.8
