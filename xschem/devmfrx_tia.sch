@@ -406,12 +406,12 @@ C {lab_pin.sym} 5220 -1070 0 1 {name=l929 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5180 -1100 0 0 {name=l930 sig_type=std_logic lab=bn_cm}
 C {lab_pin.sym} 5220 -1100 0 1 {name=l931 sig_type=std_logic lab=vss}
 T {servo tail 40 uA, 2:1 of M7; with the 40 uA bp_aux sink M6PP and M6PN carry 80 uA} 5140 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5000 -800 0 0 {name=RDP L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5000 -800 0 0 {name=RDP L=21.27 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 -830 0 1 {name=l932 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 5000 -770 0 1 {name=l933 sig_type=std_logic lab=bpp}
 C {lab_pin.sym} 4980 -800 0 0 {name=l934 sig_type=std_logic lab=vss}
 T {servo load 4.8 kohm, kit width 1.41: gm R near 1.8, loop gain near 18 below 5 kHz} 4940 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5400 -800 0 0 {name=RDN L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5400 -800 0 0 {name=RDN L=21.27 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -830 0 1 {name=l935 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 5400 -770 0 1 {name=l936 sig_type=std_logic lab=bpn}
 C {lab_pin.sym} 5380 -800 0 0 {name=l937 sig_type=std_logic lab=vss}
