@@ -115,19 +115,30 @@ build/crossings/%.log: netlists
 
 # ---- whole-receiver mismatch samples, outside CI ----------------------------
 # Conversion runs at tt and 1 GHz with the extracted TIA, set beside the short
-# mismatch bench that CI samples. Results, misses included, are recorded in
-# sweeps/mismatch.txt. A miss makes signoff sim exit 1, so its status is
-# ignored and the table script fails instead on a sample that gave no figures.
+# mismatch bench that CI samples. The conversion record ends 252 ns after the
+# LO starts, before the offset servo acts, so the same samples run again with
+# the bias block's bypass held on (sweeps/hold_bypass.py), which lets the
+# servo settle within the record; only their offsets are read. Results, misses
+# included, are recorded in sweeps/mismatch.txt. A miss makes signoff sim exit
+# 1, so its status is ignored and the table script fails instead on a sample
+# that gave no figures.
 MISMATCH_SAMPLES := 24
+MISMATCH_JOBS    ?= 2
 
 mismatch: netlists layout
-	@mkdir -p build/mismatch
+	@mkdir -p build/mismatch/held_netlists
+	cp build/xschem/*.spice build/mismatch/held_netlists/
+	$(PYTHON) sweeps/hold_bypass.py build/xschem/devmfrx_bias.spice \
+	    build/mismatch/held_netlists/devmfrx_bias.spice
 	-signoff sim sweeps/mismatch.toml conversion --corner tt --at f_lo=1e9 \
-	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/receiver > build/mismatch/receiver.log 2>&1
+	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/receiver > build/mismatch/receiver.log 2>&1
+	-signoff sim sweeps/mismatch.toml conversion --corner tt --at f_lo=1e9 \
+	    -D netlists=build/mismatch/held_netlists \
+	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/held > build/mismatch/held.log 2>&1
 	-signoff sim signoff/devmfrx.toml mismatch --corner tt --at f_lo=1e9 \
-	    --samples 40 -j 2 --out build/mismatch/short > build/mismatch/short.log 2>&1
+	    --samples 40 -j $(MISMATCH_JOBS) --out build/mismatch/short > build/mismatch/short.log 2>&1
 	$(PYTHON) sweeps/mismatch_table.py build/mismatch/receiver.log build/mismatch/short.log \
-	    > build/mismatch/mismatch.txt
+	    build/mismatch/held.log > build/mismatch/mismatch.txt
 	mv build/mismatch/mismatch.txt sweeps/mismatch.txt
 	@sed -n '/^## Whole/,$$p' sweeps/mismatch.txt
 

@@ -29,9 +29,15 @@ def write_runs(folder, bench, samples, netlists=NETLISTS):
     return log
 
 
-def receiver(rejection, gain_diff=0.1, offset_i=2.0, offset_q=-1.0):
+def receiver(rejection, gain_diff=0.1, offset_i=2.0, offset_q=-1.0, emission=-70.0):
     return {"gain_db": 33.7, "gain_q_db": 33.7 + gain_diff, "image_rejection_db": rejection,
-            "s11_db": -12.4, "offset_i_mv": offset_i, "offset_q_mv": offset_q}
+            "s11_db": -12.4, "offset_i_mv": offset_i, "offset_q_mv": offset_q,
+            "emission_flo_dbm": emission}
+
+
+def held(offset_i=0.5, offset_q=-0.25):
+    return {"gain_db": 24.1, "gain_q_db": 24.1, "image_rejection_db": 30.0,
+            "offset_i_mv": offset_i, "offset_q_mv": offset_q}
 
 
 def short(rejection, gain_diff=0.1, offset_i=1.0, offset_q=0.5):
@@ -41,9 +47,11 @@ def short(rejection, gain_diff=0.1, offset_i=1.0, offset_q=0.5):
 
 @pytest.fixture
 def logs(tmp_path):
-    def make(whole, bench_samples, **options):
+    def make(whole, bench_samples, settled=None, **options):
+        settled = [held()] * len(whole) if settled is None else settled
         return (write_runs(tmp_path / "receiver", "conversion", whole, **options),
-                write_runs(tmp_path / "short", "mismatch", bench_samples))
+                write_runs(tmp_path / "short", "mismatch", bench_samples),
+                write_runs(tmp_path / "held", "conversion", settled))
     return make
 
 
@@ -68,23 +76,38 @@ def test_median_worst_and_yield_in_either_order(logs, order):
 def test_each_sample_with_its_gain_difference_and_offsets(logs):
     table = format_table(*logs([receiver(40.0, 0.25, 12.5, -3.25),
                                 receiver(35.0, -0.5, -4.0, 8.0)],
-                               [short(45.0), short(46.0)]))
+                               [short(45.0), short(46.0)],
+                               [held(1.5, -2.0), held(-0.75, 0.25)]))
     rows = [line.split() for line in table.splitlines() if line[:1].isdigit()]
-    assert rows == [["1", "40.00", "0.250", "12.50", "-3.25"],
-                    ["2", "35.00", "-0.500", "-4.00", "8.00"]]
+    assert rows == [["1", "40.00", "0.250", "12.50", "-3.25", "1.50", "-2.00", "-70.0"],
+                    ["2", "35.00", "-0.500", "-4.00", "8.00", "-0.75", "0.25", "-70.0"]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_emission_median_and_worst_in_either_order(logs, order):
+    levels = [-61.25, -80.0, -52.5, -70.0, -66.0][::order]
+    table = format_table(*logs([receiver(40.0, emission=level) for level in levels],
+                               [short(45.0)]))
+    assert summary(table, "f_lo emission median, worst (dBm)") == ["-66.0,", "-52.5", "-"]
 
 
 def test_gain_sigma_and_offset_range(logs):
     whole = [receiver(40.0, gain, offset, -offset)
              for gain, offset in [(0.1, 10.0), (-0.1, -10.0), (0.3, 30.0), (-0.3, -30.0)]]
     bench = [short(45.0, gain, offset, 2 * offset) for gain, offset in [(0.2, 4.0), (-0.2, -4.0)]]
-    table = format_table(*logs(whole, bench))
+    settled = [held(offset / 10, offset / 5) for offset in [10.0, -10.0, 30.0, -30.0]]
+    table = format_table(*logs(whole, bench, settled))
     # sample sigma of -/+0.1 and -/+0.3 is sqrt(0.2 / 3)
     assert summary(table, "I/Q gain difference sigma (dB)") == ["0.258", "0.283"]
-    assert summary(table, "offset I mean -/+ 3 sigma (mV)") == \
-        ["-77.5", "to", "77.5", "-17.0", "to", "17.0"]
-    assert summary(table, "offset Q mean -/+ 3 sigma (mV)") == \
-        ["-77.5", "to", "77.5", "-33.9", "to", "33.9"]
+    assert summary(table, "offset I at LO start, 3 sigma (mV)") == \
+        ["-77.5", "to", "77.5", "-"]
+    assert summary(table, "offset Q at LO start, 3 sigma (mV)") == \
+        ["-77.5", "to", "77.5", "-"]
+    # The whole receiver's settled offsets come from the held run alone.
+    assert summary(table, "offset I settled, 3 sigma (mV)") == \
+        ["-7.7", "to", "7.7", "-17.0", "to", "17.0"]
+    assert summary(table, "offset Q settled, 3 sigma (mV)") == \
+        ["-15.5", "to", "15.5", "-33.9", "to", "33.9"]
 
 
 def test_misses_are_listed(logs):
@@ -110,40 +133,66 @@ def test_missing_offset_figure_fails(logs):
 
 
 def test_failed_sample_fails(logs):
-    receiver_log, short_log = logs([receiver(40.0), receiver(41.0)], [short(45.0)])
+    receiver_log, short_log, held_log = logs([receiver(40.0), receiver(41.0)], [short(45.0)])
     run = next(Path(receiver_log.with_suffix("")).glob("spec/conversion/*_sample_2"))
     (run / "post.log").unlink()
     with pytest.raises(MismatchError, match="gave no figures"):
-        format_table(receiver_log, short_log)
+        format_table(receiver_log, short_log, held_log)
 
 
 def test_garbled_figure_fails(logs):
-    receiver_log, short_log = logs([receiver(40.0)], [short(45.0)])
+    receiver_log, short_log, held_log = logs([receiver(40.0)], [short(45.0)])
     post = next(Path(short_log.with_suffix("")).glob("spec/mismatch/*/post.log"))
     post.write_text(post.read_text().replace("offset_i_mv = 1.0", "offset_i_mv = 1.x"))
     with pytest.raises(MismatchError, match="is not a figure"):
-        format_table(receiver_log, short_log)
+        format_table(receiver_log, short_log, held_log)
 
 
 def test_log_without_runs_fails(logs):
-    receiver_log, short_log = logs([receiver(40.0)], [short(45.0)])
+    receiver_log, short_log, held_log = logs([receiver(40.0)], [short(45.0)])
     receiver_log.write_text("conversion tt: crashed\n")
     with pytest.raises(MismatchError, match="no single line naming"):
-        format_table(receiver_log, short_log)
+        format_table(receiver_log, short_log, held_log)
 
 
-def test_different_netlists_fail(tmp_path):
+@pytest.mark.parametrize("odd", ["receiver", "short", "held"])
+def test_different_netlists_fail(tmp_path, odd):
+    def netlists(name):
+        return "Schematic of devmfrx_bias, devmfrx_tia" if name == odd else NETLISTS
     receiver_log = write_runs(tmp_path / "receiver", "conversion", [receiver(40.0)],
-                              netlists="Schematic of devmfrx_bias, devmfrx_tia")
-    short_log = write_runs(tmp_path / "short", "mismatch", [short(45.0)])
+                              netlists=netlists("receiver"))
+    short_log = write_runs(tmp_path / "short", "mismatch", [short(45.0)],
+                           netlists=netlists("short"))
+    held_log = write_runs(tmp_path / "held", "conversion", [held()], netlists=netlists("held"))
     with pytest.raises(MismatchError, match="different netlists"):
-        format_table(receiver_log, short_log)
+        format_table(receiver_log, short_log, held_log)
+
+
+def test_same_netlists_in_another_order_pass(tmp_path):
+    receiver_log = write_runs(tmp_path / "receiver", "conversion", [receiver(40.0)],
+                              netlists="Schematic of devmfrx_mixer, devmfrx_lo_buffer, devmfrx_bias")
+    short_log = write_runs(tmp_path / "short", "mismatch", [short(45.0)])
+    held_log = write_runs(tmp_path / "held", "conversion", [held()])
+    assert "devmfrx_mixer" in format_table(receiver_log, short_log, held_log)
+
+
+def test_held_run_with_other_samples_fails(logs):
+    with pytest.raises(MismatchError, match="2 whole-receiver samples but 1"):
+        format_table(*logs([receiver(40.0), receiver(41.0)], [short(45.0)], [held()]))
+
+
+def test_held_run_missing_offset_fails(logs):
+    settled = held()
+    del settled["offset_i_mv"]
+    with pytest.raises(MismatchError, match="offset_i_mv not printed"):
+        format_table(*logs([receiver(40.0)], [short(45.0)], [settled]))
 
 
 def test_command_fails_without_writing_a_table(logs):
-    receiver_log, short_log = logs([receiver(40.0)], [short(45.0)])
+    receiver_log, short_log, held_log = logs([receiver(40.0)], [short(45.0)])
     receiver_log.unlink()
-    result = subprocess.run([sys.executable, str(SCRIPT), str(receiver_log), str(short_log)],
+    result = subprocess.run([sys.executable, str(SCRIPT), str(receiver_log), str(short_log),
+                             str(held_log)],
                             text=True, capture_output=True)
     assert result.returncode != 0
     assert result.stdout == ""
