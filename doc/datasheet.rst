@@ -43,9 +43,12 @@ five-transistor amplifier drive the output sinks (M5), which carry the main
 path's DC current, so the output common mode holds whether or not the
 auxiliary path is biased. The auxiliary gates are biased through large
 resistors, which keep their noise low down to 1 MHz IF, and a pulse from the
-bias block bypasses those resistors for about 10 us after power-up, after
+bias block bypasses those resistors for 8.4 to 11.9 us after power-up, after
 nc_en rises and after any loss or dip of the supply, so the gates settle at
-once. Nothing is trimmed.
+once; the receiver is ready when the pulse ends (Section 7). A servo on each
+TIA's outputs steers the two halves' pfet gate biases apart, so the
+differential output offset under mismatch stays within a few mV. Nothing is
+trimmed.
 
 The I-channel TIA is drawn in Magic (Section 8), and its extracted netlist
 stands in for both TIAs in the sign-off run, from which Sections 4 to 7 take
@@ -53,7 +56,7 @@ their figures unless they name another run. The mixer, the LO buffers and the
 bias block are simulated from their schematics with estimated wire loads.
 A timed real-number SystemVerilog model of the receiver (Section 10) takes its
 parameters from block runs at each corner and matches the transistors' gain
-within 0.33 dB.
+within 0.34 dB.
 
 2. Ports
 --------
@@ -161,10 +164,23 @@ in Sections 4 to 7.
      - 2 x 2.3 kohm (res_high_po_1p41); nfet_01v8_lvt pair with
        pfet_01v8_lvt load, 20 uA tail, 13.6 pF compensation (8 units of
        29 x 29 um), vdd/2 reference divider
+   * -
+     - Offset servo
+     - nfet_01v8_lvt pair W 16 um L 0.5 um (4 fingers, 40 uA tail) on the
+       outputs; the M2P bias diode split into two pfet_01v8 of W 10 um
+       L 0.25 um, one for each half's gate bias, each joined to the common
+       diode node through 4.8 kohm (res_high_po_1p41); the pair's crossed
+       drains move the two biases apart. Loop gain near 18 below a few kHz,
+       single pole from R_g and C_c
    * - devmfrx_bias
      - Mirrors of ibias
      - 20 uA to each common-gate replica and CMFB tail, 40 uA to each
        auxiliary bias diode, gated by nc_en
+   * -
+     - CG mirrors MPCGI, MPCGQ, pfet_01v8
+     - W 40 um, L 4 um from a master of their own (MP0B): their mismatch
+       sets the I/Q gain difference, so they have 16 times the first cut's
+       area
    * -
      - Bypass pulse
      - 0.25 uA into a 5 pF MIM capacitor, two inverters and a NOR with
@@ -192,7 +208,8 @@ in full. The detector adds 0.8 to 0.9 uA of static current.
 ------------------
 
 The operating point below is the separate operating point of the start-up
-bench (``signoff run signoff/devmfrx.toml``, extracted TIA, LO at rest).
+bench (``signoff sim signoff/devmfrx.toml startup``, the run that
+``signoff run`` makes, extracted TIA, LO at rest).
 
 .. list-table::
    :header-rows: 1
@@ -204,29 +221,29 @@ bench (``signoff run signoff/devmfrx.toml``, extracted TIA, LO at rest).
      - M2P gate (V)
      - Supply current (mA)
    * - tt (1.8 V, 27 C)
-     - 0.390
+     - 0.393
      - 0.901
      - 0.714
-     - 0.750
-     - 8.17
+     - 0.751
+     - 8.21
    * - ss_hot (1.62 V, 85 C)
-     - 0.332
-     - 0.819
+     - 0.335
+     - 0.818
      - 0.728
-     - 0.637
-     - 7.93
+     - 0.641
+     - 7.87
    * - ss_cold (1.62 V, -40 C)
-     - 0.394
+     - 0.399
      - 0.816
      - 0.764
-     - 0.431
-     - 7.33
+     - 0.436
+     - 7.23
    * - ff_cold (1.98 V, -40 C)
-     - 0.443
+     - 0.446
      - 0.987
      - 0.707
      - 0.852
-     - 8.35
+     - 8.49
 
 5. Performance
 --------------
@@ -235,10 +252,11 @@ bench (``signoff run signoff/devmfrx.toml``, extracted TIA, LO at rest).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives every row of the specification and of the project at
-each corner. All figures are from ``signoff run signoff/devmfrx.toml``
-(``make check``) with the extracted netlist of the drawn I-channel TIA in both
-channels and the other blocks from their schematics with the estimated wire
-loads of the top level. The sign-off prints these rows as met on the
+each corner. All figures are from the benches of signoff/devmfrx.toml run
+one by one with ``signoff sim`` at the four corners, which makes the same runs
+as ``signoff run`` (``make check``), with the extracted netlist of the drawn
+I-channel TIA in both channels and the other blocks from their schematics with
+the estimated wire loads of the top level. The sign-off prints these rows as met on the
 schematic, because the mixer, the LO buffers and the bias block are not drawn.
 Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml. The
 last column is the smallest distance to the limit over the corners and LOs.
@@ -255,40 +273,40 @@ last column is the smallest distance to the limit over the corners and LOs.
      - Limit
      - Worst margin
    * - Conversion gain, 0.5 GHz LO (dB)
-     - 33.37
-     - 31.63
-     - 33.69
-     - 34.31
+     - 33.36
+     - 31.65
+     - 33.67
+     - 34.28
      - at least 26
-     - 5.63
+     - 5.65
    * - Conversion gain, 1 GHz LO (dB)
      - 33.74
-     - 31.81
-     - 33.73
-     - 34.85
+     - 31.83
+     - 33.70
+     - 34.84
      - at least 26
-     - 5.81
+     - 5.83
    * - S11, 0.5 GHz LO (dB)
-     - -11.70
-     - -10.09
-     - -11.78
-     - -12.81
+     - -11.71
+     - -10.13
+     - -11.82
+     - -12.72
      - at most -8
-     - 2.09
+     - 2.13
    * - S11, 1 GHz LO (dB)
-     - -12.41
-     - -10.28
-     - -11.58
-     - -13.68
+     - -12.45
+     - -10.33
+     - -11.62
+     - -13.60
      - at most -8
-     - 2.28
+     - 2.33
    * - IF bandwidth, 1 GHz LO (MHz)
-     - 148.2
-     - 138.0
-     - 146.8
-     - 164.1
+     - 141.8
+     - 132.5
+     - 139.9
+     - 156.8
      - at least 50
-     - 88.0
+     - 82.5
    * - In-band peaking (dB)
      - 0
      - 0
@@ -297,19 +315,19 @@ last column is the smallest distance to the limit over the corners and LOs.
      - at most 2
      - 2
    * - Estimated DSB NF, 10 MHz IF (dB)
-     - 3.95
-     - 4.86
-     - 3.62
-     - 3.07
+     - 3.96
+     - 4.87
+     - 3.63
+     - 3.08
      - at most 6.5
-     - 1.64
+     - 1.63
    * - Estimated DSB NF, 1 MHz IF (dB)
      - 5.20
-     - 6.22
+     - 6.21
      - 4.86
-     - 4.25
+     - 4.27
      - at most 6.5 (own row)
-     - 0.28
+     - 0.29
    * - Mismatch samples with NF at most 7 dB
      - 40 of 40
      - 40 of 40
@@ -318,131 +336,165 @@ last column is the smallest distance to the limit over the corners and LOs.
      - at least 95%
      - 5 points
    * - NF rise with nc_en low (dB)
-     - 4.57
-     - 5.10
-     - 4.06
-     - 3.92
+     - 4.56
+     - 5.08
+     - 4.05
+     - 3.91
      - at least 2 (tt)
-     - 2.57
-   * - Image rejection, 1 GHz LO (dB)
-     - 106.5
-     - 99.4
-     - 106.1
-     - 107.8
+     - 2.56
+   * - Image rejection with perfect matching, 1 GHz LO (dB)
+     - 84.4
+     - 83.9
+     - 84.3
+     - 84.8
      - at least 30
-     - 69.4
+     - 53.9
+   * - Mismatch samples with image rejection at least 30 dB, 1 GHz LO
+     - 40 of 40
+     - (not sampled)
+     - (not sampled)
+     - (not sampled)
+     - at least 95% (own row, tt)
+     - 5 points
+   * - Differential output offset I, mean -/+ 3 sigma of 40 samples (mV)
+     - -7.65 to 6.52
+     - (not sampled)
+     - (not sampled)
+     - (not sampled)
+     - within 50 (own row, tt)
+     - 42.3
+   * - Differential output offset Q, mean -/+ 3 sigma of 40 samples (mV)
+     - -7.80 to 7.85
+     - (not sampled)
+     - (not sampled)
+     - (not sampled)
+     - within 50 (own row, tt)
+     - 42.1
    * - Power at 1 GHz LO (mW)
-     - 18.09
-     - 15.56
-     - 14.44
-     - 20.65
+     - 18.16
+     - 15.47
+     - 14.27
+     - 20.92
      - at most 24 (tt)
-     - 5.91
+     - 5.84
    * - Output CM drift across the conversion record, worse LO (mV)
-     - 0.62
-     - 0.45
-     - 0.96
-     - 0.79
+     - 0.94
+     - 1.20
+     - 0.64
+     - 0.85
      - at most 2 (own row)
-     - 1.04
+     - 0.80
    * - Neutralising loop margin, worse of NC on and off (dB)
-     - 10.45
-     - 12.46
-     - 8.76
-     - 8.92
+     - 10.64
+     - 12.60
+     - 8.97
+     - 9.12
      - at least 6
-     - 2.76
+     - 2.97
    * - CMFB phase margin, worse of NC on and off (deg)
-     - 54.5
-     - 61.0
-     - 55.2
-     - 51.8
+     - 53.9
+     - 60.6
+     - 54.8
+     - 51.2
      - at least 45
-     - 6.8
-   * - Settling after power-up (us)
-     - 0.73
+     - 6.2
+   * - Operating point within 2% after power-up (us)
+     - 1.07
      - 0.76
-     - 0.95
-     - 0.89
+     - 0.84
+     - 1.02
      - at most 30
-     - 29.05
+     - 28.93
    * - End of the power-up bypass (us)
      - 10.23
      - 8.55
-     - 11.03
+     - 11.02
      - 12.04
      - 2 to 25 (own row)
      - 6.55
-   * - Settling after nc_en rises (us)
-     - 1.63
-     - 2.00
-     - 1.80
-     - 1.42
+   * - Settling time (ready) after power-up (us)
+     - 10.05
+     - 8.37
+     - 10.84
+     - 11.86
      - at most 30 (own row)
-     - 28.0
-   * - Settling after a supply loss, worst of three cases (us)
-     - 0.83
-     - 0.98
-     - 4.34
-     - 0.80
+     - 18.14
+   * - Settling time (ready) after nc_en rises (us)
+     - 10.08
+     - 8.38
+     - 10.84
+     - 11.89
      - at most 30 (own row)
-     - 25.66
+     - 18.11
+   * - Settling time (ready) after a supply loss, worst of three cases (us)
+     - 10.05
+     - 8.37
+     - 10.85
+     - 11.86
+     - at most 30 (own row)
+     - 18.14
    * - Gain at 1 MHz against 10 MHz IF, TIA with the mixer's source (dB)
-     - 0.01
-     - 0.02
-     - -0.00
+     - -0.02
      - 0.00
+     - -0.03
+     - -0.03
      - at least -1 (own row)
-     - 1.00
+     - 0.97
    * - Supply current of the start-up operating point (mA)
-     - 8.17
-     - 7.93
-     - 7.33
-     - 8.35
+     - 8.21
+     - 7.87
+     - 7.23
+     - 8.49
      - 6.0 to 11.1 (own row)
-     - 1.33
+     - 1.23
    * - Model gain against transistors, 0.5 GHz LO (dB)
-     - 0.32
-     - 0.24
-     - 0.10
-     - 0.33
+     - 0.31
+     - 0.22
+     - 0.09
+     - 0.34
      - at most 1
-     - 0.67
+     - 0.66
    * - Model gain against transistors, 1 GHz LO (dB)
-     - 0.12
-     - 0.18
-     - 0.17
-     - 0.20
+     - 0.11
+     - 0.16
+     - 0.11
+     - 0.19
      - at most 1
-     - 0.80
+     - 0.81
    * - Model gain, 0.5 GHz LO (dB)
-     - 33.69
-     - 31.86
-     - 33.79
-     - 34.65
+     - 33.67
+     - 31.87
+     - 33.76
+     - 34.62
      - at least 26 (own row)
-     - 5.86
+     - 5.87
    * - Model gain, 1 GHz LO (dB)
-     - 33.86
+     - 33.85
      - 31.99
-     - 33.90
-     - 35.05
+     - 33.82
+     - 35.02
      - at least 26 (own row)
      - 5.99
    * - Model in-band IIP3, 1 GHz LO (dBm)
-     - -11.30
-     - -14.43
-     - -11.88
-     - -5.21
+     - -10.65
+     - -13.88
+     - -11.01
+     - -3.00
      - at least -18 (stretch)
-     - 3.57
+     - 4.12
 
-Image rejection is the nominal figure with no mismatch; the mismatch run
-samples the noise bench only. At 0.5 GHz it is 96.6 dB worst (ss_hot), so the
-function row's worst margin is 66.6 dB. The power figures at ss_hot, ss_cold
-and ff_cold are printed for information, since the limit applies at tt. The
-model rows come from the model itself (Section 10); their transistor side is
-the same run as the conversion gain rows.
+The image rejection in the conversion rows is the figure of perfect matching,
+83.9 to 87.6 dB over the corners and both LOs; it is limited by what still
+settles in the 100 ns record, and it is not the receiver's image rejection,
+which mismatch sets (Section 5.3). The mismatch and offset rows are sampled at
+tt alone, within CI's time. The power figures at ss_hot, ss_cold and ff_cold
+are printed for information, since the limit applies at tt. The model rows
+come from the model itself (Section 10); their transistor side is the same
+run as the conversion gain rows.
+
+The settling time is the ready time: the later of the operating point coming
+within 2% (the locked start-up row, at most 1.07 us after power-up) and the
+end of the bypass pulse, which is the later event in every run (Section 7).
 
 .. figure:: if_response.png
 
@@ -455,11 +507,13 @@ the same run as the conversion gain rows.
 
 The table below sets each row beside its value with the TIA from its
 schematic, as schematic / extracted. The schematic figures are from
-``make schematic-run`` (``signoff sim ... --schematic``) on the same netlists,
-and the extracted ones from Section 5.1. The drawn wiring adds about 120 fF to
-each TIA output, which costs 20 to 23 MHz of IF bandwidth and 3 to 4 degrees of
-CMFB margin, while the neutralising loop's margin is 0.35 to 0.5 dB larger.
-Gain, S11 and NF move by less than 0.1 dB.
+``signoff sim signoff/devmfrx.toml ... --schematic`` (the benches of
+``make schematic-run``) on the same netlists, and the extracted ones from
+Section 5.1. The drawn wiring adds about 120 fF to each TIA output, which
+costs 20 to 24 MHz of IF bandwidth and about 4 degrees of CMFB margin, while
+the neutralising loop's margin is 0.4 to 0.55 dB larger. Gain, S11 and NF
+move by less than 0.1 dB. The 1 MHz NF of the worst mismatch sample is as
+high on the schematic as when extracted (case V9 of the design review).
 
 .. list-table::
    :header-rows: 1
@@ -471,100 +525,268 @@ Gain, S11 and NF move by less than 0.1 dB.
      - ss_cold
      - ff_cold
    * - Gain, 0.5 GHz LO (dB)
-     - 33.39 / 33.37
-     - 31.67 / 31.63
-     - 33.76 / 33.69
-     - 34.29 / 34.31
+     - 33.36 / 33.36
+     - 31.68 / 31.65
+     - 33.72 / 33.67
+     - 34.23 / 34.28
    * - Gain, 1 GHz LO (dB)
      - 33.78 / 33.74
-     - 31.88 / 31.81
-     - 33.81 / 33.73
-     - 34.84 / 34.85
+     - 31.90 / 31.83
+     - 33.79 / 33.70
+     - 34.83 / 34.84
    * - S11, 0.5 GHz LO (dB)
-     - -11.68 / -11.70
-     - -10.06 / -10.09
-     - -11.78 / -11.78
-     - -12.83 / -12.81
+     - -11.68 / -11.71
+     - -10.08 / -10.13
+     - -11.80 / -11.82
+     - -12.74 / -12.72
    * - S11, 1 GHz LO (dB)
-     - -12.41 / -12.41
-     - -10.27 / -10.28
-     - -11.57 / -11.58
-     - -13.71 / -13.68
+     - -12.45 / -12.45
+     - -10.32 / -10.33
+     - -11.63 / -11.62
+     - -13.63 / -13.60
    * - IF bandwidth (MHz)
-     - 170.3 / 148.2
-     - 158.1 / 138.0
-     - 167.6 / 146.8
-     - 187.4 / 164.1
+     - 164.2 / 141.8
+     - 153.0 / 132.5
+     - 161.1 / 139.9
+     - 180.4 / 156.8
    * - In-band peaking (dB)
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
    * - NF, 10 MHz IF (dB)
-     - 3.95 / 3.95
-     - 4.84 / 4.86
-     - 3.60 / 3.62
-     - 3.08 / 3.07
+     - 3.95 / 3.96
+     - 4.85 / 4.87
+     - 3.61 / 3.63
+     - 3.08 / 3.08
    * - NF, 1 MHz IF (dB)
      - 5.23 / 5.20
-     - 6.24 / 6.22
+     - 6.24 / 6.21
      - 4.84 / 4.86
-     - 4.29 / 4.25
+     - 4.30 / 4.27
    * - Mismatch samples with NF at most 7 dB
      - 40 / 40
      - 40 / 40
      - 40 / 40
      - 40 / 40
+   * - Worst mismatch sample's NF at 1 MHz (dB, not held)
+     - 6.84 / 6.74
+     - 7.13 / 7.09
+     - 7.72 / 7.58
+     - 7.16 / 6.95
    * - NF rise with nc_en low (dB)
-     - 4.55 / 4.57
-     - 5.09 / 5.10
-     - 4.05 / 4.06
-     - 3.88 / 3.92
-   * - Image rejection, 1 GHz LO (dB)
-     - 108.5 / 106.5
-     - 104.2 / 99.4
-     - 111.4 / 106.1
-     - 120.6 / 107.8
+     - 4.53 / 4.56
+     - 5.07 / 5.08
+     - 4.03 / 4.05
+     - 3.87 / 3.91
+   * - Image rejection with perfect matching, 1 GHz LO (dB)
+     - 84.1 / 84.4
+     - 83.7 / 83.9
+     - 83.7 / 84.3
+     - 84.8 / 84.8
    * - Power at 1 GHz LO (mW)
-     - 18.09 / 18.09
+     - 18.16 / 18.16
      - (tt row)
      - (tt row)
      - (tt row)
    * - Output CM drift, worse LO (mV)
-     - 0.55 / 0.62
-     - 0.38 / 0.45
-     - 0.92 / 0.96
-     - 0.72 / 0.79
+     - 0.77 / 0.94
+     - 1.06 / 1.20
+     - 0.59 / 0.64
+     - 0.66 / 0.85
    * - Neutralising loop margin (dB)
-     - 10.07 / 10.45
-     - 12.10 / 12.46
-     - 8.27 / 8.76
-     - 8.57 / 8.92
+     - 10.20 / 10.64
+     - 12.20 / 12.60
+     - 8.42 / 8.97
+     - 8.72 / 9.12
    * - CMFB phase margin (deg)
-     - 58.0 / 54.5
-     - 64.6 / 61.0
-     - 58.5 / 55.2
-     - 55.1 / 51.8
-   * - Settling after power-up (us)
-     - 0.69 / 0.73
-     - 0.72 / 0.76
-     - 0.91 / 0.95
-     - 0.84 / 0.89
+     - 57.9 / 53.9
+     - 64.6 / 60.6
+     - 58.5 / 54.8
+     - 55.0 / 51.2
+   * - Operating point within 2% after power-up (us)
+     - 1.02 / 1.07
+     - 0.71 / 0.76
+     - 0.80 / 0.84
+     - 0.98 / 1.02
    * - End of the power-up bypass (us)
-     - 10.24 / 10.23
-     - 8.55 / 8.55
-     - 11.03 / 11.03
+     - 10.23 / 10.23
+     - 8.54 / 8.55
+     - 11.02 / 11.02
      - 12.04 / 12.04
-   * - Settling after nc_en rises (us)
-     - 1.57 / 1.63
-     - 1.90 / 2.00
-     - 1.77 / 1.80
-     - 1.38 / 1.42
-   * - Settling after a supply loss, worst case (us)
-     - 0.85 / 0.83
-     - 0.96 / 0.98
-     - 4.22 / 4.34
-     - 0.81 / 0.80
+   * - Settling (ready) time after power-up (us)
+     - 10.05 / 10.05
+     - 8.36 / 8.37
+     - 10.84 / 10.84
+     - 11.86 / 11.86
+   * - Settling (ready) time after nc_en rises (us)
+     - 10.07 / 10.08
+     - 8.38 / 8.38
+     - 10.84 / 10.84
+     - 11.89 / 11.89
+   * - Settling (ready) time after a supply loss, worst case (us)
+     - 10.06 / 10.05
+     - 8.37 / 8.37
+     - 10.85 / 10.85
+     - 11.86 / 11.86
+
+
+5.3 Mismatch: image rejection and output offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Image rejection and the differential output offset are set by device
+mismatch, so they are judged on mismatch samples, never on the nominal run.
+CI samples a short bench (benches/mismatch.sp) 40 times at tt and 1 GHz. The
+bias block and the I and Q TIAs, each input fed by the mixer's on-state source
+with no DC block (the running mixer ties each baseband node to the mean of the
+four through about 4 (R_s + R_sw), some 240 ohm), give the TIAs' gain and
+phase difference at 10 MHz and each TIA's output offset at the operating point.
+The four LO buffers driving the switch gates give the conduction windows'
+amplitude, phase and width differences over 8 LO periods. The image rejection
+of a sample is (1 + 2 g cos t + g^2) / (1 - 2 g cos t + g^2) of the I/Q
+amplitude ratio g and the phase error t of the whole path.
+
+``make mismatch`` runs 24 whole-receiver samples of the conversion bench at tt
+and 1 GHz with the extracted TIA beside the short bench's 40, and records both
+in sweeps/mismatch.txt. The conversion record ends 252 ns after the LO starts,
+before the offset servo has acted (its closed-loop time constant is near
+2 us by hand estimate, from a loop gain near 18 and the pole of R_g with C_c
+near 4.4 kHz), so the same 24 samples run again with the bias block's bypass
+held on (sweeps/hold_bypass.py). That shortens the servo's time constant to
+nanoseconds without moving the operating point, since no DC current flows in
+R_g, and only those runs' offsets are read; their gain (24.1 dB at tt) is
+that of the receiver during the pulse, not its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, tt, 1 GHz LO
+     - Whole receiver, 24 samples
+     - Short bench, 40 samples
+   * - Image rejection, median (dB)
+     - 42.6
+     - 47.3
+   * - Image rejection, worst sample (dB)
+     - 33.5
+     - 33.6
+   * - Samples with image rejection at least 30 dB
+     - 24 of 24
+     - 40 of 40 (own row, at least 95%)
+   * - I/Q gain difference, sigma (dB)
+     - 0.185
+     - 0.132
+   * - Output offset I, settled, mean -/+ 3 sigma (mV)
+     - -8.2 to 6.5
+     - -7.7 to 6.5 (own row, within 50)
+   * - Output offset Q, settled, mean -/+ 3 sigma (mV)
+     - -9.9 to 9.7
+     - -7.8 to 7.9 (own row, within 50)
+   * - Output offset I and Q in the first 252 ns after the LO starts,
+       mean -/+ 3 sigma (mV)
+     - -47.4 to 49.3 and -61.3 to 63.4
+     - (not simulated)
+
+The short bench's gain difference is 0.132 dB sigma against 0.185 dB in the
+whole receiver, so it reads the median image rejection 4.7 dB high; the worst
+samples agree within 0.1 dB. It carries each switch as four series devices of
+the mixer's size, which averages their on-resistance mismatch by two; that
+may account for part of the difference, which was not isolated. Before the
+repairs (design review, cases V5 and V8: CG mirrors W 10 L 1 and no offset
+servo), whole-receiver samples gave a median of 35.0 dB, a worst of 28.5 dB
+and one of 23 below 30 dB (extracted TIA), with offsets near 33 mV sigma and
+up to 94 mV.
+
+The settled offset, within 10 mV at 3 sigma, is about 1% of the 1 V
+differential swing at which the output clips, beside 53 mV of wanted signal at
+-50 dBm. At LO start-up the offset reaches about 60 mV at 3 sigma for a few
+microseconds, until the servo has removed it.
+
+5.4 LO ripple and emission
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion bench prints the peak differential and common-mode ripple of
+the I output at f_lo and 2 f_lo, and the power that the RF pin delivers into
+the 50 ohm source at f_lo to 4 f_lo, from the record's spectrum (signoff sim,
+extracted TIA, nominal devices). The differential ripple at 2 f_lo is under
+0.01 mV and the common-mode ripple at f_lo under 0.03 mV at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - LO (GHz)
+     - Ripple at f_lo, differential (mV peak)
+     - Ripple at 2 f_lo, common mode (mV peak)
+     - Emission at 4 f_lo (dBm)
+     - Emission at f_lo (dBm)
+     - Emission at 2 f_lo and 3 f_lo (dBm)
+   * - tt
+     - 0.5
+     - 63.4
+     - 10.96
+     - -47.5
+     - -116.8
+     - -124.7, -120.4
+   * - tt
+     - 1
+     - 28.8
+     - 5.25
+     - -40.0
+     - -136.5
+     - -124.0, -131.6
+   * - ss_hot
+     - 0.5
+     - 51.8
+     - 9.08
+     - -46.4
+     - -118.5
+     - -126.7, -122.4
+   * - ss_hot
+     - 1
+     - 23.7
+     - 4.32
+     - -38.5
+     - -139.2
+     - -125.8, -135.6
+   * - ss_cold
+     - 0.5
+     - 44.7
+     - 7.50
+     - -43.9
+     - -120.2
+     - -127.3, -125.4
+   * - ss_cold
+     - 1
+     - 20.0
+     - 3.52
+     - -36.0
+     - -137.6
+     - -124.8, -137.3
+   * - ff_cold
+     - 0.5
+     - 76.2
+     - 12.89
+     - -52.1
+     - -114.7
+     - -124.1, -118.2
+   * - ff_cold
+     - 1
+     - 34.9
+     - 6.21
+     - -44.6
+     - -132.5
+     - -124.0, -128.1
+
+The ripple at f_lo lies far above the IF band and is removed by any
+anti-alias filter, but it takes up to 76 mV of the output swing (ff_cold,
+0.5 GHz). With perfect matching the four phases cancel at f_lo to 3 f_lo, and
+only the 4 f_lo product of the four switches' kick-back reaches the RF pin,
+at -36.0 dBm worst (ss_cold, 1 GHz): a radio that must keep its antenna port
+below that needs a filter between the pin and the antenna. Mismatch breaks the
+cancellation at f_lo: in the 24 whole-receiver samples of ``make mismatch``
+(tt, 1 GHz) the f_lo emission is -61.6 dBm median and -55.9 dBm worst.
 
 6. Noise
 --------
@@ -577,8 +799,8 @@ runs .noise at 1 and 10 MHz. The DSB figure is
 10 log10(F_bb) + 10 log10(pi^2/8), the second term being the harmonic-folding
 excess of an ideal 25% mixer (0.91 dB). It assumes ideal commutation, so it
 cannot see LO gaps or overlap. The conversion bench prints both: the switches
-conduct for 22.9% of the period at ss_cold (against a model threshold of
-0.86 V at the baseband level) and adjacent phases overlap for 0.46% at
+conduct for 22.8% of the period at ss_cold (against a model threshold of
+0.86 V at the baseband level) and adjacent phases overlap for 0.35% at
 ff_cold, both at 1 GHz. The locked NF rows read only the bench's own source
 resistors, so they run on the extracted TIA as on the schematic.
 
@@ -600,7 +822,7 @@ they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
      - 0.12
    * - Auxiliary pair
      - 0.21
-     - 0.24
+     - 0.25
    * - Mirror M3, M4
      - 0.10
      - 0.11
@@ -609,7 +831,7 @@ they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
      - 0.06
    * - Output sink and CM sense
      - 0.04
-     - 0.05
+     - 0.04
    * - M1 (cancelled)
      - 0.02
      - 0.01
@@ -625,8 +847,25 @@ they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
 The auxiliary path is AC coupled, with a high-pass corner near 4 kHz set by
 R_g and C_c with the gate's own capacitance. The lowest IF given for this
 receiver is 1 MHz. There the gain is within 0.03 dB of its 10 MHz value, and
-the estimated NF is 5.20 dB at tt and 6.22 dB at ss_hot (rows low_if_droop
-and low_if_nf, extracted TIA). Below 10 MHz the gate resistors' noise referred
+the estimated NF is 5.20 dB at tt and 6.21 dB at ss_hot (rows low_if_droop
+and low_if_nf, extracted TIA). The offset servo's loop, with its gain near 18
+below the R_g C_c pole, adds a high-pass near 80 kHz by hand estimate, which
+leaves 1 MHz untouched.
+
+The low-IF rows are nominal. In the 40 mismatch samples that the noise bench
+runs at each corner, the NF at 10 MHz stays within 0.16 dB of nominal, but the
+NF at 1 MHz spreads to 6.74 dB (tt), 7.09 dB (ss_hot), 7.58 dB (ss_cold) and
+6.95 dB (ff_cold) in its worst sample, and 1, 5, 2 and 1 of the 40 samples
+exceed 6.5 dB; the schematic gives the same spread (7.72 dB worst at
+ss_cold). Before the offset servo and the new CG mirrors, the same bench gave
+at most 6.00 dB at ss_cold (sigma 0.28 dB against 0.61 dB now); a sample
+number draws other devices in another netlist, so no sample compares one to
+one. In the worst samples the excess is flicker noise of the bias block's
+reference mirror (MN0) and CG master (MN1B), common to both halves, reaching
+the differential output. Holding the servo's two bias nodes at AC ground
+leaves it unchanged, and the CMFB amplifier stays in saturation; its cause
+was not isolated (design review, case V9). No row holds the 1 MHz NF under
+mismatch. Below 10 MHz the gate resistors' noise referred
 to the baseband node rises as 1/f^2 and falls as 1/(R_g C_c^2), which is why
 R_g is 3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz
 was 9.15 dB at ss_hot. The four gate resistors of a TIA hold 12.4 mm of
@@ -635,11 +874,13 @@ res_high_po 0.35 um wide, drawn as four meanders under the capacitor field.
 The estimated NF against IF is plotted below with cancellation on and off
 (``make nf-sweep``, the noise bench's source and formula at 10 points per
 decade, extracted TIA). Its 10 MHz points equal the noise bench's nf_db at
-every corner. With cancellation on the NF is lowest near 10 MHz (3.07 to
-4.86 dB) and rises to 4.22 to 7.13 dB at 100 MHz, as the auxiliary path's
+every corner. With cancellation on the NF is lowest near 10 to 16 MHz (3.05
+to 4.87 dB) and rises to 4.23 to 7.15 dB at 100 MHz, as the auxiliary path's
 gain rolls off. At ss_hot it passes 6.5 dB between 79 and 100 MHz. The NF rows
 are held at 10 MHz and at 1 MHz, so the figure above 79 MHz at ss_hot is
 information only. With cancellation off the NF is 7.0 to 10.0 dB at 10 MHz.
+The offset servo's devices take under 0.0001 of the output noise at 10 MHz
+(sweeps/noise_shares.txt, the rest of the shares).
 
 .. figure:: nf_vs_if.png
 
@@ -655,15 +896,25 @@ mixer's on-state source and its load: the neutralising loop differentially at
 nt_p and nt_n, and the CMFB loop between cms and cmi. Both loops are run with
 nc_en high and low. In the receiver's configuration the TIA takes its bias
 from the bias block's schematic. The neutralising loop gain is positive
-feedback, and its margin below unity is least at ss_cold (8.76 dB, extracted), 5 to 6 dB larger with the auxiliary
-path off, because the loop then has less gain. The CMFB loop crosses unity
-once, and its phase margin is least with NC off at ff_cold (51.8 degrees,
-extracted), where the output common-mode pole is lowest.
+feedback, and its margin below unity is least at ss_cold (8.97 dB,
+extracted), 5 to 6 dB larger with the auxiliary path off, because the loop
+then has less gain. The CMFB loop crosses unity once, and its phase margin is
+least with NC off at ff_cold (51.2 degrees, extracted), where the output
+common-mode pole is lowest.
+
+The offset servo is a third loop, differential and slow: the outputs, the
+servo pair and its 4.8 kohm loads, R_g and the M2P gates. Its gain is near 18
+at DC, and its only low pole is that of R_g with C_c and the gate (near
+4.4 kHz), so it crosses unity near 80 kHz by hand estimate, three decades
+below the poles of the output and the mirror. No bench breaks it. The
+start-up, enable-edge and supply-loss benches judge the eight auxiliary gates,
+which the servo drives, against their operating point over tens of
+microseconds, and no run showed the servo ringing or stuck.
 
 ``make ntr-sweep`` runs the stability bench on the schematic with C_ntr at half
 and twice its value (sweeps/ntr_sweep.txt). At half C_ntr the neutralising
-margin is at least 13.8 dB. At twice C_ntr it falls to 3.1 dB at ss_cold,
-below its limit, while the CMFB margin holds at 48.9 degrees, so the drawn
+margin is at least 13.9 dB. At twice C_ntr it falls to 3.2 dB at ss_cold,
+below its limit, while the CMFB margin holds at 48.8 degrees, so the drawn
 C_ntr and its wiring must stay well below twice 0.206 pF (Section 8).
 
 The start-up bench ramps every supply and the reference current from 0 in
@@ -671,16 +922,26 @@ The start-up bench ramps every supply and the reference current from 0 in
 modes, the baseband nodes, the eight auxiliary gate voltages and the supply
 current beyond 2% of their values in a separate operating point. The gate
 resistors alone would give time constants near 36 us, beyond the 30 us limit,
-so the bias block holds them bypassed for 8.6 to 12 us after power-up. Every
-monitored signal then settles within 0.95 us of the supply reaching 90%.
+so the bias block holds them bypassed for 8.6 to 12.0 us after power-up.
+Every monitored signal then comes within 2% of its operating point within
+1.07 us of the supply reaching 90% (the locked start-up row). The receiver is
+not ready then: while the pulse lasts R_g is shorted by about 3 kohm, the
+auxiliary path's high-pass sits near 5 MHz and the gain at 10 MHz is 24.1 dB
+at tt instead of 33.7 dB (the held-bypass conversion runs of
+``make mismatch``). Each bench therefore prints the ready time, the later of
+the operating point within 2% and the end of the pulse, and this datasheet
+calls it the settling time: 8.37 to 11.86 us after power-up (row
+power_up_ready), the end of the pulse being the later event at every corner.
 
 The same judgement is made after two other events. The enable-edge bench holds
 nc_en low, so the auxiliary gates sit at their clamped levels, then raises it
-through its 1 kohm source; the receiver settles within 2.0 us of the edge. The
+through its 1 kohm source; the operating point returns within 2.36 us and the
+receiver is ready 8.38 to 11.89 us after the edge (row enable_settling). The
 supply-loss bench takes vdd and vddlo to 0 V for 1 us and for 10 us, and to
 half supply for 10 us, with ibias and nc_en held up; the bypass fires in every
-case and the receiver settles within 4.34 us of the supply returning to 90%
-(ss_cold, where the W 1 um bypass switch has the least gate drive). A supply
+case, the operating point returns within 5.79 us of the supply returning to
+90% (ss_cold, where the W 1 um bypass switch has the least gate drive), and
+the receiver is ready 8.34 to 11.86 us after it (row supply_loss_settling). A supply
 return faster than about 50 ns, which would leave the detector too little
 time to empty the capacitor, was not run.
 
@@ -696,8 +957,12 @@ and a dummy at each end, and the CMFB pair and its loads are interleaved with
 dummies. Each half's coupling capacitors sit over its own half, the two C_ntr
 sit on the axis, and the outputs never cross each other or run beside the
 other half's baseband, neutralising or auxiliary-gate nets. CCMP fills the
-centre of the capacitor field, and CREF and CCG sit in the lower corners. Every
-device has its own guard ring, and the core has a substrate ring.
+centre of the capacitor field, and CREF and CCG sit in the lower corners. The
+offset servo's pair is two devices, one in each half as mirror images beside
+the C_ntr units, each with its gate on its own half's output and its drain on
+a met4 track across the axis to the other half's M2P bias; its loads lie
+under the capacitor field and its tail beside the CMFB tail. Every device has
+its own guard ring, and the core has a substrate ring.
 
 The figures below are from ``signoff run signoff/devmfrx_tia.toml``, which
 also runs DRC (KLayout and Magic, no violation), LVS (match) and C-only
@@ -712,18 +977,19 @@ unconnected).
    * - Area
      - 51,497 um2 (273.9 x 188.1 um)
    * - Wiring capacitance
-     - 3,750 fF, of which about 2.6 pF is Magic's met3 to met4 overlap inside
+     - 3,802 fF, of which about 2.6 pF is Magic's met3 to met4 overlap inside
        the MIM units
    * - Output coupling to the other half (own row, at most 20 fF)
-     - 9.69 fF
+     - 9.78 fF
    * - Neutralising loop margin, drawn TIA alone, worst (at least 6 dB)
-     - 8.62 dB (ss_cold)
+     - 8.84 dB (ss_cold)
 
 The drawn TIA's own row is judged on the TIA alone, with its four bias
 currents from the testbench at the bias block's nominal values, because the
-bias block is not drawn; its margins agree with the receiver's within 0.35 dB.
-The 9.69 fF of output coupling is the met3 to met4 overlap under the other
-half's C_ntr unit itself, and the routes add under 0.01 fF. Magic counts that
+bias block is not drawn; its worst margin is 0.13 dB below the receiver's
+(8.97 dB at ss_cold). Of the 9.78 fF of output coupling, 9.69 fF was there
+before the servo was drawn, the met3 to met4 overlap under the other half's
+C_ntr unit itself; the servo's tracks add the rest. Magic counts that
 overlap inside every MIM unit, about 4.5% of each capacitor, so the extracted
 figures carry that small excess.
 
@@ -754,26 +1020,35 @@ supply-loss cases meet every row there. The least margins are listed below.
      - 31.04
      - ff, 1.62 V, 85 C, 0.5 GHz
    * - S11 (dB)
-     - -10.38
+     - -10.39
      - ff, 1.62 V, 85 C, 0.5 GHz
    * - Estimated NF, 10 MHz and 1 MHz IF (dB)
-     - 4.57 and 5.90
+     - 4.57 and 5.89
      - ff, 1.62 V, 85 C
    * - Neutralising loop margin (dB)
-     - 7.82
+     - 7.97
      - ss, 1.98 V, -40 C
    * - CMFB phase margin (deg)
-     - 54.0
+     - 53.9
      - fs, -40 C
    * - Switch conduction and overlap (%)
-     - 24.2 and 0.47
+     - 24.1 and 0.38
      - ff 1.62 V 85 C, and sf -40 C, 1 GHz
-   * - Settling after nc_en rises (us)
-     - 5.21
+   * - Operating point within 2% after nc_en rises (us)
+     - 10.60
      - fs, 85 C
+   * - Settling (ready) time after power-up, nc_en and a supply loss (us)
+     - 12.74, 12.76 and 12.73
+     - ss, 1.98 V, -40 C
    * - End of the power-up bypass (us)
-     - 8.18 to 12.91
+     - 8.18 to 12.92
      - ff 1.62 V 85 C to ss 1.98 V -40 C
+   * - Emission at 4 f_lo (dBm)
+     - -37.6
+     - ff, 1.62 V, 85 C, 1 GHz
+   * - Ripple at f_lo, differential (mV peak)
+     - 90.2
+     - tt with low passives, 0.5 GHz
 
 10. Real-number model
 ---------------------
@@ -854,7 +1129,8 @@ tapers over each edge, so a window by time overstates it. The roll-off is
 still fitted on the TIA's own voltage gain, with the mixer's on-state source,
 and the mixer's poles come from the model's own mixer.
 
-The parameters that the sign-off run extracted are listed below, at 1 GHz LO
+The parameters that the model bench extracted (``signoff sim
+signoff/devmfrx.toml model``, the run that ``signoff run`` makes) are listed below, at 1 GHz LO
 except where the LO is named. The on-resistance, the window and its delay come
 from the gate waveform, so they depend on the LO (the on-resistance by under
 0.2%).
@@ -869,28 +1145,28 @@ from the gate waveform, so they depend on the LO (the on-resistance by under
      - ss_cold
      - ff_cold
    * - r_on (ohm)
-     - 9.56
-     - 13.44
-     - 11.14
-     - 6.23
+     - 9.59
+     - 13.49
+     - 11.24
+     - 6.24
    * - window at 0.5 GHz (% of period)
-     - 24.17
-     - 23.38
-     - 22.88
-     - 24.91
+     - 24.16
+     - 23.36
+     - 22.83
+     - 24.90
    * - window at 1 GHz (% of period)
-     - 23.61
-     - 22.22
-     - 21.42
-     - 24.92
+     - 23.59
+     - 22.18
+     - 21.35
+     - 24.90
    * - delay at 1 GHz (ps)
-     - 109.5
-     - 144.3
-     - 155.2
-     - 79.8
+     - 109.6
+     - 144.5
+     - 155.6
+     - 79.9
    * - C_dc (pF)
      - 60.72
-     - 53.64
+     - 53.63
      - 68.22
      - 68.22
    * - c_x (pF)
@@ -904,45 +1180,45 @@ from the gate waveform, so they depend on the LO (the on-resistance by under
      - 11.45
      - 11.44
    * - r_in (ohm)
-     - 286.1
-     - 320.0
-     - 272.3
-     - 252.1
+     - 282.9
+     - 316.5
+     - 268.3
+     - 249.4
    * - l_in (nH)
-     - 276
-     - 224
-     - 350
-     - 278
+     - 264
+     - 216
+     - 334
+     - 265
    * - z_t (kohm)
-     - -8.34
-     - -8.11
-     - -8.74
-     - -7.73
+     - -8.25
+     - -8.06
+     - -8.63
+     - -7.64
    * - f_n (MHz)
-     - 634
-     - 634
-     - 623
-     - 729
+     - 621
+     - 602
+     - 608
+     - 725
    * - Q
-     - 0.251
+     - 0.244
      - 0.245
-     - 0.246
-     - 0.248
+     - 0.238
+     - 0.238
    * - a3 (1/V2)
-     - -0.058
-     - -0.160
-     - -0.060
-     - -0.012
+     - -0.050
+     - -0.141
+     - -0.049
+     - -0.007
    * - a5 (1/V4)
-     - -0.012
-     - 0.018
-     - -0.013
-     - -0.013
+     - -0.014
+     - 0.009
+     - -0.016
+     - -0.015
    * - x_max (V)
-     - 1.52
+     - 1.51
      - 1.34
      - 1.60
-     - 1.55
+     - 1.54
 
 The agreement with the transistors is given below, from the same run.
 
@@ -955,37 +1231,37 @@ The agreement with the transistors is given below, from the same run.
      - Model (dB)
      - Difference (dB)
    * - tt, 0.5 GHz
-     - 33.37
-     - 33.69
-     - 0.32
+     - 33.36
+     - 33.67
+     - 0.31
    * - tt, 1 GHz
      - 33.74
-     - 33.86
-     - 0.12
+     - 33.85
+     - 0.11
    * - ss_hot, 0.5 GHz
-     - 31.63
-     - 31.86
-     - 0.24
+     - 31.65
+     - 31.87
+     - 0.22
    * - ss_hot, 1 GHz
-     - 31.81
-     - 31.99
-     - 0.18
+     - 31.83
+     - 32.00
+     - 0.16
    * - ss_cold, 0.5 GHz
-     - 33.69
-     - 33.79
-     - 0.10
+     - 33.67
+     - 33.76
+     - 0.09
    * - ss_cold, 1 GHz
-     - 33.73
-     - 33.90
-     - 0.17
+     - 33.70
+     - 33.82
+     - 0.11
    * - ff_cold, 0.5 GHz
-     - 34.31
-     - 34.65
-     - 0.33
+     - 34.28
+     - 34.62
+     - 0.34
    * - ff_cold, 1 GHz
-     - 34.85
-     - 35.05
-     - 0.20
+     - 34.84
+     - 35.02
+     - 0.19
 
 .. figure:: model_agreement.png
 
@@ -993,12 +1269,16 @@ The agreement with the transistors is given below, from the same run.
    10 MHz IF, at each corner and LO, from the last ``signoff run`` (made by
    ``make plots`` from its values.csv). The dashed line is the 26 dB limit.
 
-The model is 0.10 to 0.33 dB above the transistors at every corner. With 256
+The model is 0.09 to 0.34 dB above the transistors at every corner. With 256
 steps per period in place of 64 the model's gain moves by at most 0.19 dB
 (scratch runs of the sign-off parameters at six corner and LO pairs). The
-model's in-band IIP3 at tt is -11.3 dBm, against -9.8 and -10.0 dBm from the
-transistors at -45 and -40 dBm per tone (``make iip3``, sweeps/iip3.txt,
-extracted TIA). The model has no noise, no LO feedthrough, no image from
+model's in-band IIP3 at tt is -10.6 dBm, against -9.7 dBm from the
+transistors at -40 dBm per tone (``make iip3``, sweeps/iip3.txt, extracted
+TIA). At -45 dBm per tone the same run gives -12.3 dBm: its IM3 products lie
+only 4.8 dB below those at -40 dBm, not the 10 dB of a third-order product,
+so a residue near -67 dBc of the tones sits in those bins at that level. With
+the earlier LO start and TIA the two levels gave -9.8 and -10.0 dBm. The
+residue's source was not isolated. The model has no noise, no LO feedthrough, no image from
 phase errors, no common-mode path and no nc_en, and its switches are open
 outside their windows. It represents the receiver with cancellation on, in
 the IF band.
@@ -1050,12 +1330,18 @@ below were made for SKY130, each with its reason.
        generation is later work
    * - IF bandwidth
      - 220 MHz at 2 GHz LO
-     - 138 to 164 MHz at 1 GHz LO (extracted TIA)
+     - 132 to 157 MHz at 1 GHz LO (extracted TIA)
    * - Auxiliary gate bypass
      - Not described
      - A pulse at power-up, on the enable edge and after a supply loss,
        because the gate resistors' 36 us time constant would otherwise set
        the receiver's recovery
+   * - Output offset
+     - Not described
+     - A servo on each TIA's outputs that moves the two halves' M2P gate
+       biases apart, because the auxiliary nfet and pfet of each half take
+       their 1.3 mA from separate bias diodes and their mismatch gave up to
+       94 mV of differential offset
    * - Passives
      - Not given
      - MIM arrays of 30 x 30 um units and resistors at the kit's drawn
@@ -1069,8 +1355,10 @@ sign-off command, and only its last line SIGNOFF PASS is a sign-off. Each bench
 feeds the receiver through real source impedances (50 ohm RF, 100 ohm LO with
 50 ps edges, a 20 uA reference with 1 Mohm, nc_en through 1 kohm) and loads
 every output with 0.5 pF. Figures that ngspice cannot measure by itself (tone
-phasors, S11, image rejection, common-mode drift, multi-tone bandwidth, loop
-gains, settling, output coupling, two-tone IIP3 and the model's parameters)
+phasors, S11, image rejection, common-mode drift, LO ripple and emission,
+multi-tone bandwidth, loop gains, settling and ready times, I/Q balance and
+offsets under mismatch, output coupling, two-tone IIP3 and the model's
+parameters)
 are computed by the Python package in measure/, which has its own tests in
 tests/. The model has its own tests in Icarus: the textbook gain of an ideal
 25% mixer into a transimpedance, the I/Q order, the transfer curve's
@@ -1093,7 +1381,8 @@ the project. They are listed below.
      - The mixer switches entered at W 12 um in 3 fingers, a tenth of their
        width. The model's r_on rises from 9.56 to 92.1 ohm at tt, and its
        gain falls from 33.86 to 26.76 dB at 1 GHz (23.98 dB at ss_hot).
-     - model_gain row, at ss_hot
+     - model_gain row (the model_fit command, which fits and runs the model
+       without the whole receiver), at ss_hot
    * - open_mirror_drain
      - A mirror drain of the drawn TIA left unconnected
      - LVS of the drawn TIA
@@ -1103,7 +1392,9 @@ mixer, the LO buffers and the bias block are not drawn, so their wiring is
 estimated, and the sign-off labels the receiver's rows as met on the
 schematic. The Q-channel TIA is the I-channel's extracted netlist, and its own
 layout and the on-chip generation of the LO phases are later work. The NF is
-an estimate (Section 6) and is held only at 1 and 10 MHz. Mismatch is sampled
-for the NF alone, so image rejection is the nominal figure. IIP3 on
-transistors is run at tt and 1 GHz only, outside CI. The model covers the
+an estimate (Section 6) and is held only at 1 and 10 MHz, the 1 MHz figure
+only without mismatch. Image rejection and the output offsets are held on the
+short mismatch bench at tt and 1 GHz alone; whole-receiver samples run
+outside CI (``make mismatch``, Section 5.3). IIP3 on transistors is run at tt
+and 1 GHz only, outside CI. The model covers the
 receiver with cancellation on, in the IF band (Section 10).

@@ -5,9 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each hunting one kind of failure by hand
 calculation. A second reading of the plan later added case L1. The table below
 keeps each failing case, its severity, what was done and the run that covers
-it. Results are from ``signoff run signoff/devmfrx.toml`` at the four locked
-corners, with the extracted netlist of the drawn TIA in both channels and the
-other blocks from their schematics, unless the last column names another run.
+it. Results are from the benches of signoff/devmfrx.toml at the four locked
+corners, run with ``signoff sim`` on the netlists of the last repairs (the
+same runs that ``signoff run`` makes), with the extracted netlist of the drawn
+TIA in both channels and the other blocks from their schematics, unless the
+last column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -29,24 +31,24 @@ other blocks from their schematics, unless the last column names another run.
        R_g C_c (now about 36 us). Start-up runs with the LO at rest against
        a 30 us limit.
      - ``make noise-shares`` (schematic): share of R_g at 10 MHz 0.002 at
-       ss_hot, 0.001 at tt. startup row: 0.73 to 0.95 us, met (14.4 to
+       ss_hot, 0.001 at tt. startup row: 0.76 to 1.07 us, met (14.4 to
        27.1 us with the first R_g and no bypass). power_up_bypass row:
-       release at 8.6 to 12.0 us.
+       release at 8.55 to 12.04 us.
    * - R2
      - C_N of 4 pF does not hold charge through the 1.5 ns off time at
        0.5 GHz, so gain and S11 fall at ss_hot.
      - high
      - C_N 10.1 pF, Cdc 61 pF, the Cdc bottom plate (0.2 pF) placed on the rf
        pin and carried in its wire load.
-     - gain row at 0.5 GHz, ss_hot: 31.63 dB (limit 26). s11 row at 0.5 GHz,
-       ss_hot: -10.09 dB (limit -8). Both met.
+     - gain row at 0.5 GHz, ss_hot: 31.65 dB (limit 26). s11 row at 0.5 GHz,
+       ss_hot: -10.13 dB (limit -8). Both met.
    * - R3
      - With lo_90 a quarter period after lo_0 a tone above the LO lands at
        -f_IF, so a figure taking +f_IF as wanted passes a swapped Q.
      - medium
      - Image rejection is the -f_IF bin of I + jQ over its +f_IF bin.
-     - function_typical row: 106.5 dB at tt. function row: 96.6 dB worst
-       (ss_hot, 0.5 GHz). Measurement tests: Q = -sin gives over +60 dB, Q = +sin
+     - function_typical row: 84.4 dB at tt. function row: 83.9 dB worst
+       (ss_hot, 1 GHz), both with perfect matching (case V5 for mismatch). Measurement tests: Q = -sin gives over +60 dB, Q = +sin
        under -60 dB, Q = 0 gives 0 dB. The swapped-phase fault is caught.
    * - R4
      - Slow LO edges at ss_cold leave the switch conducting for 17% of the
@@ -56,19 +58,19 @@ other blocks from their schematics, unless the last column names another run.
        first stage skewed to widen the pulse. The model's threshold at the
        baseband level is 0.86 V at ss_cold (turn-on near 1.26 V), higher than
        the plan's 1.1 V.
-     - conversion bench, 1 GHz: conduction 22.9% at ss_cold, overlap 0.46% at
+     - conversion bench, 1 GHz: conduction 22.8% at ss_cold, overlap 0.35% at
        ff_cold (printed as conduction_pct and overlap_pct). At the
        crossings (``make crossings``, schematic) conduction stays within 24.2
        to 25.5% and overlap under 0.48%. The model takes its window from a
        block run of buffer and switch at each corner (case M2 below):
-       21.4 to 24.9% of the period.
+       21.3 to 24.9% of the period.
    * - R5
      - C_c of 1 pF against the gate and its Miller part divides the auxiliary
        signal to about 0.6, so gain at ss_hot falls to 26.1 dB.
      - high
      - C_c at least ten times the gate's capacitance with its Miller part
        (0.86 pF and 1.21 pF), divider 0.91.
-     - gain row at ss_hot: 31.63 dB, met.
+     - gain row at ss_hot: 31.65 dB, met.
    * - R6
      - The mirror's uncancelled noise was left out of the budget, which gives
        6.3 to 6.7 dB at ss_hot.
@@ -76,29 +78,29 @@ other blocks from their schematics, unless the last column names another run.
      - I1 0.15 mA with N = 4 (at the plan's power), pfet_01v8_lvt mirror at
        L 0.5 um, lvt common-gate and auxiliary nfets for low flicker noise,
        per-device noise printed by a schematic bench (``make noise-shares``).
-     - nf row: 4.86 dB at ss_hot, 3.95 dB at tt, met. nf_mismatch: 1 in
+     - nf row: 4.87 dB at ss_hot, 3.96 dB at tt, met. nf_mismatch: 1 in
        every sample at every corner.
    * - R7
      - The fast corner had low passives, so ff and cold with high capacitance,
        the neutralising loop's worst case, never ran.
      - medium
      - The locked corners cross process and passives.
-     - tia_stability at ff_cold: 8.92 dB, met. ``make crossings``
+     - tia_stability at ff_cold: 9.12 dB, met. ``make crossings``
        (sweeps/crossings.txt, schematic) runs conversion, stability, noise,
        start-up, enable-edge and supply-loss benches at ten crossings; no
-       row is missed, and the least margins are 7.82 dB (ss, 1.98 V, -40 C)
-       and 54.0 degrees (fs, -40 C).
+       row is missed, and the least margins are 7.97 dB (ss, 1.98 V, -40 C)
+       and 53.9 degrees (fs, -40 C).
    * - R8
      - C_ntr of 0.3 pF gives a neutralising loop gain of 0.52 to 0.63 and up
        to 3.1 dB of peaking; on an auxiliary gate it latches.
      - high
      - C_ntr 0.206 pF from each output to the other half's baseband node,
        never on an auxiliary gate.
-     - tia_stability row: 8.76 dB worst (ss_cold), met. peaking 0 dB at every
+     - tia_stability row: 8.97 dB worst (ss_cold), met. peaking 0 dB at every
        corner. ``make ntr-sweep`` (sweeps/ntr_sweep.txt, schematic): at half
-       C_ntr the margin is 13.8 dB worst; at twice C_ntr it is 3.1 dB at
+       C_ntr the margin is 13.9 dB worst; at twice C_ntr it is 3.2 dB at
        ss_cold, below the limit, so the drawn C_ntr must stay well below
-       twice its value (case D3). The CMFB margin holds at 48.9 degrees even
+       twice its value (case D3). The CMFB margin holds at 48.8 degrees even
        then.
    * - R9
      - With nc_en low r_out rises 1.8 times, and neither the CMFB margin nor
@@ -107,8 +109,8 @@ other blocks from their schematics, unless the last column names another run.
      - Both states print under the same figure names; the CMFB amplifier has
        lvt loads, a 20 uA tail and 13.6 pF compensation for the NC-off r_out
        (case D4).
-     - cmfb_stability row: 51.8 degrees worst (ff_cold, NC off), met. The
-       neutralising loop has more margin with NC off (13.8 to 18.5 dB), not
+     - cmfb_stability row: 51.2 degrees worst (ff_cold, NC off), met. The
+       neutralising loop has more margin with NC off (14.0 to 18.7 dB), not
        less as the finding expected.
    * - R10
      - Forty equal-phase tones at -50 dBm overload the outputs, and a
@@ -116,7 +118,7 @@ other blocks from their schematics, unless the last column names another run.
      - medium
      - Schroeder phases, -65 dBm per tone, peaking taken over the in-band
        points with 10 MHz included.
-     - if_bandwidth: 138.0 MHz worst (ss_hot). if_flatness: 0 dB at every
+     - if_bandwidth: 132.5 MHz worst (ss_hot). if_flatness: 0 dB at every
        corner. Measurement tests cover a drooping response (exactly 0 dB).
    * - R11
      - A settling figure whose final values come from the same short run
@@ -124,7 +126,7 @@ other blocks from their schematics, unless the last column names another run.
      - medium
      - Final values from a separate operating point, whose supply current is
        itself held to the static budget, and a 62 us run.
-     - startup row met; startup_reference_current row: 7.33 to 8.35 mA
+     - startup row met; startup_reference_current row: 7.23 to 8.49 mA
        against 6.0 to 11.1 mA, met. The enable-edge and supply-loss benches
        (cases V2, V3) are judged the same way.
    * - R12
@@ -134,14 +136,16 @@ other blocks from their schematics, unless the last column names another run.
      - Faults aimed at function_typical at tt, start-up with the LO at rest.
        The model's fault reruns the model bench at every corner and LO.
      - ``make check`` (tests and both configurations, faults included) took
-       18 min 20 s on 8 cores (102 CPU-minutes) with the extracted TIA.
+       18 min 20 s on 8 cores (102 CPU-minutes) with the extracted TIA; the
+       later receiver took 250 CPU-minutes, and case B3 brought CI back
+       within its budget.
    * - R13
      - A DC sweep of the TIA cannot see the AC-coupled auxiliary path, so a
        model fitted to it misses gain and IIP3.
      - medium
      - The model takes its gain from an AC run and its transfer curve from a
        block transient at 10 MHz with stepped amplitudes.
-     - model_agreement row: 0.33 dB worst, met. model_iip3: -14.4 dBm worst,
+     - model_agreement row: 0.34 dB worst, met. model_iip3: -13.9 dBm worst,
        met (case M5 below).
    * - L1
      - The auxiliary path is AC coupled, so at low IF the gate resistors'
@@ -156,8 +160,9 @@ other blocks from their schematics, unless the last column names another run.
        holds. The cost is 12.4 mm of res_high_po 0.35 um wide for each TIA
        (case V4). The suggested 2.5e-15
        s F (0.1 added to F at 1 MHz) was not needed for 6.5 dB.
-     - low_if_nf: 6.22 dB at ss_hot, 5.20 dB at tt (9.15 and 7.51 dB before
-       the change), met. low_if_droop: within 0.02 dB, met.
+     - low_if_nf: 6.21 dB at ss_hot, 5.20 dB at tt (9.15 and 7.51 dB before
+       the change), met. low_if_droop: within 0.03 dB, met. Under mismatch
+       the 1 MHz NF is not held (case V9).
        power_up_bypass and startup rows met.
 
 The plan's remarks on the resistor sink were borne out: the sink's own noise
@@ -191,13 +196,18 @@ on the same netlists.
        the mixer's common node floats near 0.1 V, and the output common mode
        was still rising by 30 to 47 mV across the measured IF period.
      - medium
-     - The record starts at 300 ns instead of 100 ns, in the conversion and
-       the bandwidth benches alike. The drift across the record (the common
-       mode's mean over the last tenth less the first tenth, worse of I and
-       Q) is printed as cm_drift_mv.
-     - conversion_settled row (at most 2 mV): 0.96 mV worst (ss_cold,
-       0.5 GHz), met at every corner. On the schematic at tt, image rejection
-       rose from 86.8 to 109.2 dB and gain moved by less than 0.01 dB.
+     - The record first moved from 100 to 300 ns, in the conversion and the
+       bandwidth benches alike; to shorten the runs (case B3) the LO drive
+       now starts with lo_0 high, so one switch holds the common node at the
+       operating point, and the record starts 150 ns after the LO. The drift
+       across the record (the common mode's mean over the last tenth less
+       the first tenth, worse of I and Q) is printed as cm_drift_mv.
+     - conversion_settled row (at most 2 mV): 1.20 mV worst (ss_hot,
+       0.5 GHz, extracted), met at every corner. On the schematic at tt,
+       the 300 ns start raised the nominal image rejection from 86.8 to
+       109.2 dB; with the 150 ns record it is 83.9 to 87.6 dB over the
+       corners, the residue of what still settles, far above the figure
+       that mismatch sets (case V5).
    * - V2
      - With nc_en low the auxiliary gates follow their clamped bias lines.
        When nc_en rises they return through R_g and C_c alone, because the
@@ -206,8 +216,10 @@ on the same netlists.
      - An nfet empties the power-up ramp capacitor while nc_en is low, and
        the pulse chain ends in a NOR with nc_en_b, so the bypass fires on the
        enable edge.
-     - enable_edge bench, enable_settling row (at most 30 us): 1.4 to 2.0 us,
-       met (145 to 261 us before the change, schematic).
+     - enable_edge bench: the operating point returns in 0.90 to 2.36 us
+       (145 to 261 us before the change, schematic); the enable_settling row
+       (at most 30 us) now judges the ready time, 8.38 to 11.89 us, met
+       (case V7).
    * - V3
      - The ramp capacitor discharges only through a junction, so a short loss
        of supply or a dip to half supply does not re-arm the pulse, and the
@@ -218,8 +230,9 @@ on the same netlists.
        below 1.20 to 1.35 V (a DC sweep of the bias block alone, made
        outside the project's benches).
      - supply_loss bench at three cases (0 V for 1 us and 10 us, half
-       supply for 10 us), supply_loss_settling row: 0.52 to 4.34 us, met, the
-       bypass firing in every case. At the crossings 0.31 to 1.17 us.
+       supply for 10 us): the operating point returns in 0.68 to 5.79 us,
+       the bypass firing in every case; the supply_loss_settling row now
+       judges the ready time, 8.34 to 11.86 us, met (case V7).
    * - V4
      - The review table gave about 25 mm of res_high_po for each TIA, and a
        failure note blamed binning by total width for a model abort.
@@ -249,8 +262,8 @@ on the same netlists.
        per-device shares come from a separate schematic bench,
        ``make noise-shares``, recorded in sweeps/noise_shares.txt.
      - nf, nf_mismatch, nf_rise_without_cancellation, low_if_nf and
-       low_if_droop rows run on the extracted TIA: 4.86 dB, 40 of 40, 4.57 dB,
-       6.22 dB and 0.02 dB worst, all met.
+       low_if_droop rows run on the extracted TIA: 4.87 dB, 40 of 40, 4.56 dB,
+       6.21 dB and 0.03 dB worst, all met.
    * - D3
      - The neutralising loop has about 2.3 dB of margin to spare, some 60 fF
        of extra coupling from an output to the other half, and a strap across
@@ -260,9 +273,9 @@ on the same netlists.
        axis, and the outputs never cross each other or run beside the other
        half's baseband, neutralising or auxiliary-gate nets.
      - output_coupling row of signoff/devmfrx_tia.toml (at most 20 fF):
-       9.69 fF, all of it Magic's met3 to met4 overlap under the C_ntr unit
-       itself; routes add under 0.01 fF. tia_stability on the drawn TIA alone:
-       8.62 dB worst (ss_cold), met.
+       9.78 fF, of which 9.69 fF is Magic's met3 to met4 overlap under the
+       C_ntr unit itself and the rest the offset servo's tracks.
+       tia_stability on the drawn TIA alone: 8.84 dB worst (ss_cold), met.
    * - D4
      - The CMFB margin (49.5 degrees, ff_cold, NC off) was taken with bare
        outputs, and the drawn wiring could take its spare.
@@ -271,8 +284,8 @@ on the same netlists.
        gave 48.4 degrees. The first extracted TIA gave 46.1 degrees, because
        each output carries 119 fF of drawn wiring, so the compensation went
        from 6 to 8 MIM units (10.2 to 13.6 pF).
-     - cmfb_stability row: 51.8 degrees worst (ff_cold, NC off), extracted,
-       and 55.1 degrees on the schematic, met.
+     - cmfb_stability row: 51.2 degrees worst (ff_cold, NC off), extracted,
+       and 55.0 degrees on the schematic, met.
 
 Two findings went beyond the review. The drawn TIA's own stability row is
 judged on the TIA alone, with its four bias currents from the testbench,
@@ -312,7 +325,7 @@ fix, or from a scratch Python copy of the model's equations where that is said.
      - The model bench runs every block at the corner of the row it prints,
        through that corner's header, in the same command. No parameter is
        kept between runs or taken from the receiver run it is compared with.
-     - model_agreement row: 0.10 to 0.33 dB over the four corners and both
+     - model_agreement row: 0.09 to 0.34 dB over the four corners and both
        LOs, met. The parameters of each corner are listed in the datasheet.
    * - M2
      - The conduction window. The gate is above the switch's threshold for
@@ -325,7 +338,7 @@ fix, or from a scratch Python copy of the model's equations where that is said.
        that passes the same mean current from the 50 ohm source, found from
        the buffer's gate waveform through a DC sweep of the mixer's own
        switch. The step is split at every window edge.
-     - model_agreement row as above. The window is 21.1 to 24.9% over the
+     - model_agreement row as above. The window is 21.3 to 24.9% over the
        corners, printed as model.window_pct.
    * - M3
      - The TIA's input at LO rates. Taken as r_in with a negative capacitance
@@ -338,7 +351,7 @@ fix, or from a scratch Python copy of the model's equations where that is said.
        capacitance (c_x, 0.29 to 0.35 pF).
      - First model run: 1.51 dB at ff_cold and 0.5 GHz, missed, and 0.45 to
        0.55 dB at tt and ss_cold at 0.5 GHz. After the fix, model_agreement:
-       0.33 dB worst, met.
+       0.34 dB worst, met.
    * - M4
      - Two windows that meet within one step. At ff_cold the window is 24.9%
        and adjacent windows are 2 ps apart, less than the 31 ps step at
@@ -360,9 +373,10 @@ fix, or from a scratch Python copy of the model's equations where that is said.
        on-state source at eight levels up to 1.3 V differential (1.25 dB of
        compression), fitted with the fundamental and the signed third
        harmonic together.
-     - model_iip3 (stretch, at least -18 dBm): -14.4 dBm worst (ss_hot),
-       -11.3 dBm at tt. ``make iip3`` on the transistors at tt gives -9.8 and
-       -10.0 dBm at -45 and -40 dBm per tone.
+     - model_iip3 (stretch, at least -18 dBm): -13.9 dBm worst (ss_hot),
+       -10.6 dBm at tt. ``make iip3`` on the transistors at tt gives
+       -9.7 dBm at -40 dBm per tone; at -45 dBm per tone a residue near
+       -67 dBc in the IM3 bins gives -12.3 dBm (the datasheet, Section 10).
    * - M6
      - A slip in a circuit that the model does not follow.
      - medium
@@ -372,7 +386,144 @@ fix, or from a scratch Python copy of the model's equations where that is said.
        the model reads 23.98 dB; the model still agrees with the transistors
        within 0.2 dB.
 
-The model is 0.1 to 0.33 dB above the transistors at every corner. The cause
+The model is 0.09 to 0.34 dB above the transistors at every corner. The cause
 of that offset was not isolated. The model leaves out the switches' off-state
 conductance, the charge that the LO edges inject and the TIA's negative input
 resistance above its resonance.
+
+Repairs of the landed receiver
+------------------------------
+
+The receiver with every row met was read again, from its netlists, its
+conversion waveforms and runs beyond its own benches: what CI costs, how the
+figures that depend on matching hold up, what the LO leaves on the outputs and
+the RF pin, and when the receiver is ready after each event. The table keeps
+each case in the same form. "Extracted" figures are from ``signoff sim
+signoff/devmfrx.toml BENCH`` at the four locked corners on the netlists of
+this repair, with the drawn TIA's extraction in both channels and the other
+blocks from their schematics, as in ``signoff run``; "schematic" figures add
+``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and result so far
+   * - B3
+     - A fresh clone's CI run took 43 min 36 s on 8 cores and 250
+       CPU-minutes of user time, past CI's 120 minutes on a 2-core machine.
+       The model bench (8 runs, about 67 CPU-minutes), conversion (8 runs,
+       57), bandwidth (4 runs, 39) and the narrow-switch fault (the model
+       command again at 8 points, about 65) took most of it.
+     - high
+     - The LO drive starts with lo_0 high, so at the operating point one
+       switch holds the mixer's common node at the baseband level and the
+       start-up kick is gone; the conversion and bandwidth records then start
+       150 ns after the LO (the transients end at 252 and 352 ns) with a
+       10 ps step limit. The model bench's stepped-tone TIA run uses 1 ns
+       steps. The narrow-switch fault is caught by model_gain on a new
+       command, model_fit, which fits the model and runs it without the
+       whole receiver. Whole-receiver mismatch stays in ``make mismatch``.
+     - The final CI run in a fresh clone with an empty HOME; its time and
+       the CPU table are given below the table. Gain moved by at most
+       0.012 dB and S11 by 0.037 dB with the shorter records, and the
+       conversion_settled row holds at 1.20 mV worst (ss_hot, 0.5 GHz,
+       extracted).
+   * - V5
+     - Image rejection was quoted as 106.5 dB, the figure of perfect
+       matching. Whole-receiver mismatch samples at tt and 1 GHz gave 29.1
+       to 67.4 dB, median 36.4 dB, one of 24 under 30 dB (schematic), and
+       28.5 to 59 dB, median 35.0 dB, one of 23 under 30 dB (extracted). The
+       I/Q gain difference (sigma 0.30 dB) weighs more than the phase.
+     - high
+     - A short mismatch bench (benches/mismatch.sp): the bias block and the
+       I and Q TIAs, each input fed by the mixer's on-state source with no
+       DC block, give the TIAs' gain and phase difference at 10 MHz; the four
+       buffers and switch gates give the LO windows' phase and width
+       differences over 8 LO periods after 4 of lead-in; the standard
+       image-rejection formula combines them. Its sensitivities put two thirds of the gain variance
+       on the CG mirrors MPCGI and MPCGQ (W 10 L 1), now W 40 L 4 from a
+       master of their own (MP0B), which takes the TIAs' gain difference from
+       a sigma of 0.25 to 0.14 dB on the schematic.
+     - image_rejection_mismatch row (own, at least 30 dB in 95% of 40
+       samples at tt, 1 GHz): 40 of 40, 33.6 to 62.9 dB, gain difference
+       sigma 0.132 dB, phase error sigma 0.21 degrees (extracted).
+       ``make mismatch`` (sweeps/mismatch.txt) sets 24 whole-receiver
+       samples beside it: see the datasheet, Section 5.3.
+   * - V6
+     - The output ripple at f_lo (30 mV peak differential at tt, 1 GHz,
+       beside 53 mV of wanted signal at -50 dBm), the common mode at 2 f_lo
+       and the RF pin's LO emission went unreported.
+     - medium
+     - The conversion bench prints ripple_flo_mv, ripple_2flo_mv,
+       cm_ripple_flo_mv, cm_ripple_2flo_mv and emission_flo_dbm to
+       emission_4flo_dbm (into 50 ohm), read from the record's spectrum at
+       the LO harmonics. No row holds them: the specification sets no limit,
+       and the ripple lies far above the IF band.
+     - conversion bench at every corner (extracted): differential ripple at
+       f_lo 20.0 to 34.9 mV at 1 GHz and 44.7 to 76.2 mV at 0.5 GHz; the
+       4 f_lo product on the RF pin -52.1 to -36.0 dBm, the f_lo to 3 f_lo
+       products under -114 dBm nominal. The datasheet gives every figure
+       and the f_lo emission under mismatch.
+   * - V7
+     - The datasheet called 0.73 us the settling after power-up, while the
+       bypass pulse holds R_g shorted by about 3 kohm until 8.6 to 12.9 us,
+       with the auxiliary path's high-pass near 5 MHz meanwhile (an NF near
+       8 dB at 10 MHz by hand estimate).
+     - medium
+     - The start-up, enable-edge and supply-loss benches print ready_ns, the
+       later of the operating point within 2% and the end of the pulse. The
+       enable_settling and supply_loss_settling rows judge ready_ns, and a
+       row of the project's own, power_up_ready, holds it after power-up
+       (the locked start-up row keeps its own figure). The datasheet calls
+       it the settling time.
+     - power_up_ready 8.37 to 11.86 us, enable_settling 8.38 to 11.89 us,
+       supply_loss_settling 8.34 to 11.86 us (at most 30 us, extracted);
+       the end of the pulse is the later event in every run.
+   * - V8
+     - Nothing printed the output offset. In whole-receiver mismatch samples
+       at tt, 1 GHz, extracted, the differential I and Q offsets had a sigma
+       near 33 mV, up to 94 mV in 23 samples, beside 53 mV of wanted signal
+       at -50 dBm and a clipping level near 1 V differential. Each half's
+       auxiliary nfet and pfet (1.3 mA) take their currents from separate
+       bias diodes, and the CMFB corrects only the common mode.
+     - high
+     - The short mismatch bench prints each TIA's differential offset from
+       an operating point. Before the fix, 40 samples at tt (extracted) gave
+       -83.5 mV at 3 sigma on I and 76.2 mV on Q, M2N alone half of the
+       variance. An offset servo now senses the outputs with an lvt pair
+       (W 16 L 0.5, 40 uA tail). The M2P bias diode is split into two pfets
+       (W 10 L 0.25), one for each half's gate bias, joined to the common
+       diode node through 4.8 kohm each, and the pair's crossed drains pull
+       on those two gate biases, which reach the M2P gates through R_g. The
+       loop gain is near 18 below a few kHz, with the single pole of R_g and
+       C_c, so the 1 MHz IF keeps its gain (low_if_droop row).
+     - output_offset_i and output_offset_q rows (own, within 50 mV at
+       3 sigma of 40 samples at tt): -7.65 and 7.85 mV, sigma 2.4 and
+       2.6 mV (extracted). The servo drawn in the TIA: DRC clean, LVS match,
+       tia_stability 8.84 dB worst, output_coupling 9.78 fF
+       (``signoff run signoff/devmfrx_tia.toml``).
+   * - V9
+     - Found while checking V8: the noise bench's 40 mismatch samples at each
+       corner print the 1 MHz NF, which no row holds under mismatch. With the
+       offset servo and the new CG mirrors the worst sample reaches 6.74
+       (tt), 7.09 (ss_hot), 7.58 (ss_cold) and 6.95 dB (ff_cold), and 1, 5,
+       2 and 1 of 40 samples exceed 6.5 dB (7.72 dB worst on the schematic);
+       before them the same bench gave at most 6.00 dB at ss_cold.
+     - medium
+     - None yet. In the worst samples the excess is flicker noise of the bias
+       block's MN0 and MN1B, common to both halves, reaching the
+       differential output (an AC current on ibias of the worst extracted
+       sample at ss_cold reaches it 290 times more strongly than in an
+       ordinary sample). Holding the servo's bias nodes bpp and bpn at AC
+       ground leaves it unchanged, and the CMFB amplifier stays in
+       saturation. The cause was not isolated. Filtering the CG gate bias,
+       or a CG master of larger area, are the candidates for a later change.
+     - Noise bench, 40 mismatch samples at each corner (extracted): the
+       nf_mismatch row (10 MHz, at most 7 dB) is met in 40 of 40 at every
+       corner, and the 10 MHz NF stays within 0.16 dB of nominal. The 1 MHz
+       figures above are printed, not held; the datasheet gives them.

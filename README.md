@@ -27,8 +27,9 @@ chip-level simulation. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The figures below are at the typical corner (tt, 1.8 V, 27 C), from
-`make check` (`signoff run signoff/devmfrx.toml`), with the extracted netlist
+The figures below are at the typical corner (tt, 1.8 V, 27 C), from the
+benches of `signoff run signoff/devmfrx.toml` (`make check`), run one by one
+with `signoff sim`, with the extracted netlist
 of the drawn I-channel TIA in both channels and the mixer, LO buffers and bias
 block from their schematics with estimated wire loads. The sign-off prints
 these rows as met on the schematic, because those three blocks are not drawn.
@@ -41,25 +42,38 @@ extracted ones.
 | Conversion gain, 0.5 GHz LO | 33.37 dB | at least 26 dB | conversion bench, extracted TIA |
 | S11, 1 GHz LO | -12.41 dB | at most -8 dB | conversion bench, extracted TIA |
 | S11, 0.5 GHz LO | -11.70 dB | at most -8 dB | conversion bench, extracted TIA |
-| Image rejection, 1 GHz LO | 106.5 dB | at least 30 dB | conversion bench, extracted TIA |
-| Power including LO buffers, 1 GHz LO | 18.09 mW | at most 24 mW | conversion bench, extracted TIA |
-| IF bandwidth, 1 GHz LO | 148.2 MHz | at least 50 MHz | bandwidth bench, extracted TIA |
+| Image rejection under mismatch, 1 GHz LO | median 47.3 dB, worst 33.6 dB, 40 of 40 samples at least 30 dB | at least 30 dB in 95% (own row) | short mismatch bench, extracted TIA |
+| Image rejection under mismatch, whole receiver, 1 GHz LO | median 42.6 dB, worst 33.5 dB, 24 of 24 samples | (recorded, `make mismatch`) | conversion bench, extracted TIA |
+| Image rejection with perfect matching, 1 GHz LO | 84.4 dB | at least 30 dB | conversion bench, extracted TIA |
+| Differential output offset I, Q (mean -/+ 3 sigma, 40 samples) | -7.7 to 6.5 mV, -7.8 to 7.9 mV | within 50 mV (own rows) | short mismatch bench, extracted TIA |
+| Power including LO buffers, 1 GHz LO | 18.16 mW | at most 24 mW | conversion bench, extracted TIA |
+| Output ripple at f_lo, 1 GHz LO (differential peak) | 28.8 mV | none | conversion bench, extracted TIA |
+| RF pin emission at 4 f_lo, 1 GHz LO | -40.0 dBm | none | conversion bench, extracted TIA |
+| IF bandwidth, 1 GHz LO | 141.8 MHz | at least 50 MHz | bandwidth bench, extracted TIA |
 | In-band peaking | 0 dB | at most 2 dB | bandwidth bench, extracted TIA |
-| Estimated DSB NF, 10 MHz IF | 3.95 dB | at most 6.5 dB | noise bench, extracted TIA |
+| Estimated DSB NF, 10 MHz IF | 3.96 dB | at most 6.5 dB | noise bench, extracted TIA |
 | Estimated DSB NF, 1 MHz IF | 5.20 dB | at most 6.5 dB (own row) | noise bench, extracted TIA |
-| NF rise with nc_en low | 4.57 dB | at least 2 dB | noise bench, extracted TIA |
-| Neutralising loop margin (NC on, off) | 10.45, 15.98 dB | at least 6 dB | stability bench, extracted TIA |
-| CMFB phase margin (NC on, off) | 85.4, 54.5 deg | at least 45 deg | stability bench, extracted TIA |
-| Settling after power-up | 0.73 us | at most 30 us | startup bench, extracted TIA |
-| Settling after nc_en rises | 1.63 us | at most 30 us (own row) | enable_edge bench, extracted TIA |
-| Settling after a supply loss, worst case | 0.83 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
-| Model gain against transistors, 0.5 and 1 GHz LO | 0.32, 0.12 dB | at most 1 dB | model bench, model and extracted TIA |
-| Model gain, 0.5 and 1 GHz LO | 33.69, 33.86 dB | at least 26 dB (own row) | model bench, model |
-| Model in-band IIP3, 1 GHz LO | -11.3 dBm | at least -18 dBm (stretch) | model bench, model |
+| NF rise with nc_en low | 4.56 dB | at least 2 dB | noise bench, extracted TIA |
+| Neutralising loop margin (NC on, off) | 10.64, 16.20 dB | at least 6 dB | stability bench, extracted TIA |
+| CMFB phase margin (NC on, off) | 85.4, 53.9 deg | at least 45 deg | stability bench, extracted TIA |
+| Operating point within 2% after power-up | 1.07 us | at most 30 us | startup bench, extracted TIA |
+| Settling (ready) time after power-up | 10.05 us | at most 30 us (own row) | startup bench, extracted TIA |
+| Settling (ready) time after nc_en rises | 10.08 us | at most 30 us (own row) | enable_edge bench, extracted TIA |
+| Settling (ready) time after a supply loss, worst case | 10.05 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
+| Model gain against transistors, 0.5 and 1 GHz LO | 0.31, 0.11 dB | at most 1 dB | model bench, model and extracted TIA |
+| Model gain, 0.5 and 1 GHz LO | 33.67, 33.85 dB | at least 26 dB (own row) | model bench, model |
+| Model in-band IIP3, 1 GHz LO | -10.6 dBm | at least -18 dBm (stretch) | model bench, model |
+
+The settling time is the ready time: the later of the operating point within
+2% and the end of the pulse that bypasses the auxiliary gate resistors, which
+is the later event at every corner. The image rejection and the output offset
+are set by mismatch; the datasheet (Section 5.3) sets the whole-receiver
+samples beside the short bench that CI samples, and gives the ripple and
+emission at every corner (Section 5.4).
 
 The drawn TIA (`signoff run signoff/devmfrx_tia.toml`) is 51,497 um2 with
-3,750 fF of extracted wiring capacitance, passes DRC and LVS, and keeps a
-neutralising loop margin of 8.62 dB at its worst corner on its own.
+3,802 fF of extracted wiring capacitance, passes DRC and LVS, and keeps a
+neutralising loop margin of 8.84 dB at its worst corner on its own.
 
 ## Set-up
 
@@ -87,7 +101,7 @@ make check
 is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row and part of the specification not met
 or not built yet; it is empty now. `make crossings`, `make schematic-run`,
-`make noise-shares`, `make nf-sweep`, `make iip3`, `make ntr-sweep`,
+`make mismatch`, `make noise-shares`, `make nf-sweep`, `make iip3`, `make ntr-sweep`,
 `make layout-png`, `make model-lint` and `make plots` are longer or optional
 runs outside CI; their results are recorded in sweeps/ and doc/. `make plots`
 reads the last `make check` run's values.csv and bandwidth records.
@@ -100,9 +114,9 @@ reads the last `make check` run's values.csv and bandwidth records.
 | spice/devmfrx.spice | Top level with estimated wire loads |
 | layout/ | Magic Tcl script of the I-channel TIA and its PNG view |
 | model/ | Real-number SystemVerilog model and its testbench |
-| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss, the model's block runs, two-tone, NF sweep |
+| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss, short mismatch, the model's block runs, two-tone, NF sweep |
 | measure/ | Measurement code run after the benches, and the model bench |
 | tests/ | Tests of the measurement code and of the model, test inputs and planted faults |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
-| sweeps/ | Runs outside CI and their records: crossings, C_ntr sweep, noise shares, two-tone IIP3 |
+| sweeps/ | Runs outside CI and their records: crossings, C_ntr sweep, noise shares, two-tone IIP3, whole-receiver mismatch; the CPU table of a CI run |
 | doc/ | Datasheet, design review, design failures, plots |
