@@ -608,7 +608,7 @@ device rc  sky130_fd_pr__res_high_po_1p41 0 [expr {$y_settle - 6.3}] l 8.76 nx 2
 device rra sky130_fd_pr__res_high_po_1p41 -24.0 $res_base -base l 42.82 nx 4 snake 1
 device rrb sky130_fd_pr__res_high_po_1p41 -13.0 $res_base -base l 42.82 nx 4 snake 1
 device r1r sky130_fd_pr__res_high_po_2p85 16.5 $res_base -base l 42.93 nx 4 snake 1
-device rcg sky130_fd_pr__res_high_po_0p35 29.5 $res_base -base l 59.5 nx 6 snake 1
+device rcg sky130_fd_pr__res_high_po_1p41 29.5 $res_base -base l 21.24 nx 2 snake 1
 
 # ---- CG replica: one finger in each row of the quad, on the axis -----------
 mos m1ra sky130_fd_pr__nfet_01v8_lvt 0 $row_a 3 5 0.25 viagt 0 viagb 0

@@ -221,11 +221,11 @@ C {lab_pin.sym} 2500 -1130 0 1 {name=l89 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 2500 -1070 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -1100 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {replica sink 19 kohm, 7x R1 at the same width} 2440 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -1400 0 0 {name=RCG L=353.49 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -1400 0 0 {name=RCG L=42.75 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 -1430 0 1 {name=l92 sig_type=std_logic lab=bn_cg}
 C {lab_pin.sym} 2900 -1370 0 1 {name=l93 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2880 -1400 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {CG gate filter about 0.36 Mohm with CCG: 0.2 MHz corner for the bias noise, 0.8 us at power-up} 2840 -1355 0 0 0.2 0.2 {}
+T {CG gate filter 10 kohm, kit width 1.41} 2840 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CCG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -1130 0 1 {name=l95 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2900 -1070 0 1 {name=l96 sig_type=std_logic lab=vss}
