@@ -848,9 +848,13 @@ The auxiliary path is AC coupled, with a high-pass corner near 4 kHz set by
 R_g and C_c with the gate's own capacitance. The lowest IF given for this
 receiver is 1 MHz. There the gain is within 0.03 dB of its 10 MHz value, and
 the estimated NF is 5.20 dB at tt and 6.21 dB at ss_hot (rows low_if_droop
-and low_if_nf, extracted TIA). The offset servo's loop, with its gain near 18
-below the R_g C_c pole, adds a high-pass near 80 kHz by hand estimate, which
-leaves 1 MHz untouched.
+and low_if_nf, extracted TIA). Below 10 MHz the gate resistors' noise referred
+to the baseband node rises as 1/f^2 and falls as 1/(R_g C_c^2), which is why
+R_g is 3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz
+was 9.15 dB at ss_hot. The four gate resistors of a TIA hold 12.4 mm of
+res_high_po 0.35 um wide, drawn as four meanders under the capacitor field.
+The offset servo's loop, with its gain near 18 below the R_g C_c pole, adds a
+high-pass near 80 kHz by hand estimate, which leaves 1 MHz untouched.
 
 The low-IF rows are nominal. In the 40 mismatch samples that the noise bench
 runs at each corner, the NF at 10 MHz stays within 0.16 dB of nominal, but the
@@ -861,15 +865,14 @@ ss_cold). Before the offset servo and the new CG mirrors, the same bench gave
 at most 6.00 dB at ss_cold (sigma 0.28 dB against 0.61 dB now); a sample
 number draws other devices in another netlist, so no sample compares one to
 one. In the worst samples the excess is flicker noise of the bias block's
-reference mirror (MN0) and CG master (MN1B), common to both halves, reaching
-the differential output. Holding the servo's two bias nodes at AC ground
-leaves it unchanged, and the CMFB amplifier stays in saturation; its cause
-was not isolated (design review, case V9). No row holds the 1 MHz NF under
-mismatch. Below 10 MHz the gate resistors' noise referred
-to the baseband node rises as 1/f^2 and falls as 1/(R_g C_c^2), which is why
-R_g is 3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz
-was 9.15 dB at ss_hot. The four gate resistors of a TIA hold 12.4 mm of
-res_high_po 0.35 um wide, drawn as four meanders under the capacitor field.
+reference mirror (MN0) and CG master (MN1B), common to both halves, which
+reaches both M1 gates through the CG gate filter (10 kohm with 1.8 pF, a
+corner near 8.8 MHz) and which mismatch turns in part into differential
+output. A filter with its corner near 0.2 MHz cures the spread (worst 5.1 dB
+at ss_cold, 6.4 dB at ss_hot), but both versions tried slowed the CG bias at
+power-up enough to hold the outputs low at ss_cold, a start-up state of the
+offset servo (design review, cases V9 and V10), so the receiver keeps the
+10 kohm filter for now. No row holds the 1 MHz NF under mismatch.
 
 The estimated NF against IF is plotted below with cancellation on and off
 (``make nf-sweep``, the noise bench's source and formula at 10 points per
@@ -1393,7 +1396,9 @@ estimated, and the sign-off labels the receiver's rows as met on the
 schematic. The Q-channel TIA is the I-channel's extracted netlist, and its own
 layout and the on-chip generation of the LO phases are later work. The NF is
 an estimate (Section 6) and is held only at 1 and 10 MHz, the 1 MHz figure
-only without mismatch. Image rejection and the output offsets are held on the
+only without mismatch; under mismatch it exceeds 6.5 dB in a few samples, and
+the fix waits on a start-up state of the offset servo (design review, cases V9
+and V10). Image rejection and the output offsets are held on the
 short mismatch bench at tt and 1 GHz alone; whole-receiver samples run
 outside CI (``make mismatch``, Section 5.3). IIP3 on transistors is run at tt
 and 1 GHz only, outside CI. The model covers the

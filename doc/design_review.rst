@@ -515,15 +515,37 @@ blocks from their schematics, as in ``signoff run``; "schematic" figures add
        2 and 1 of 40 samples exceed 6.5 dB (7.72 dB worst on the schematic);
        before them the same bench gave at most 6.00 dB at ss_cold.
      - medium
-     - None yet. In the worst samples the excess is flicker noise of the bias
-       block's MN0 and MN1B, common to both halves, reaching the
-       differential output (an AC current on ibias of the worst extracted
-       sample at ss_cold reaches it 290 times more strongly than in an
-       ordinary sample). Holding the servo's bias nodes bpp and bpn at AC
-       ground leaves it unchanged, and the CMFB amplifier stays in
-       saturation. The cause was not isolated. Filtering the CG gate bias,
-       or a CG master of larger area, are the candidates for a later change.
+     - Open. In the worst samples the excess is flicker noise of the bias
+       block's MN0 and MN1B, common to both halves, which reaches both M1
+       gates through the CG gate filter (10 kohm with CCG, corner near
+       8.8 MHz); an AC current on ibias reaches the differential output 290
+       times more strongly in the worst extracted sample at ss_cold than in
+       an ordinary one, and holding vcg at AC ground removes it. A 0.35 Mohm
+       TIA filter (drawn) and a 1 Mohm, 5 pF bias-side filter with a settle
+       bypass each cured the spread, but each broke start-up at ss_cold
+       (case V10), so both were withdrawn (doc/failures.rst).
      - Noise bench, 40 mismatch samples at each corner (extracted): the
        nf_mismatch row (10 MHz, at most 7 dB) is met in 40 of 40 at every
-       corner, and the 10 MHz NF stays within 0.16 dB of nominal. The 1 MHz
-       figures above are printed, not held; the datasheet gives them.
+       corner, and the 10 MHz NF stays within 0.16 dB of nominal. With the
+       filters the worst 1 MHz figure was 5.13 and 6.41 dB at ss_cold and
+       ss_hot (TIA filter, extracted) and 5.08 and 6.38 dB (bias filter,
+       schematic). The 1 MHz figures are printed, not held.
+   * - V10
+     - Found while trying fixes for V9: with the outputs near 0 V the servo
+       pair carries no current, so no current flows in its 4.8 kohm loads
+       and both M2P gate biases sit about 50 mV above their operating point;
+       M2P is then weak and holds the outputs low until the auxiliary gates
+       settle. A slower CG bias at power-up (either V9 filter) entered that
+       state at ss_cold: the supply current was 17% low at 62 us with the
+       TIA filter, and start-up took 10.5 us instead of 0.80 us with the
+       bias filter.
+     - high
+     - Open. The receiver as built does not enter the state: start-up,
+       enable-edge and supply-loss runs settle at the four corners and at
+       the ten crossings. A servo whose loads keep their current when the
+       pair is off (a standing current into the two bias nodes, or a tail
+       that cannot starve) would remove it, and is the condition for the V9
+       filter.
+     - startup, enable_edge and supply_loss benches: met at every corner
+       (Section 7 of the datasheet) and at every crossing
+       (sweeps/crossings.txt).

@@ -97,6 +97,27 @@ so their mismatch, with that of M1 and the M3 to M4 mirror, flows into the
 outputs now steers the M2P gate bias of the two halves through R_g, and the
 same run gives 7.65 mV (I) and 7.85 mV (Q) at 3 sigma.
 
+**Bias noise at 1 MHz under mismatch, not yet fixed.** With the offset servo
+and the new CG mirrors, 40 mismatch samples of the noise bench gave a 1 MHz NF
+up to 7.58 dB at ss_cold (extracted) and 7.72 dB on the schematic, and up to
+five samples a corner above 6.5 dB, against 6.00 dB at most before. In the
+worst samples the excess is flicker noise of the reference mirror (MN0) and
+the CG master (MN1B), common to both halves, which reaches both M1 gates
+through the CG gate filter (10 kohm with CCG, a corner near 8.8 MHz); mismatch
+turns part of it into differential output, and holding vcg at AC ground
+removed it. Two filters were tried. A 0.35 Mohm filter resistor in the TIA
+(drawn, DRC and LVS clean) took the worst 1 MHz NF under mismatch to 5.13 dB
+at ss_cold and 6.41 dB at ss_hot (extracted), but the start-up run at ss_cold
+no longer settled: the supply current was still 17% low at 62 us. A 1 Mohm and
+5 pF filter on the CG mirrors' gate line in the bias block, bypassed while
+settle is high, gave 5.08 and 6.38 dB, and start-up settled only after 10.5 us
+at ss_cold instead of 0.80 us (schematic). In both, the slower CG bias let the
+outputs fall to near 0 V within the first microsecond; with the outputs low
+the servo pair carries no current, so the M2P gate biases sit about 50 mV
+high, M2P stays weak and the outputs recover only as the auxiliary gates
+settle. Both were withdrawn; the receiver keeps the 10 kohm filter, and the
+servo's start-up state is a case of the design review (V10).
+
 4. Bias
 -------
 
