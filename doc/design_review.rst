@@ -428,8 +428,12 @@ blocks from their schematics, as in ``signoff run``; "schematic" figures add
        steps. The narrow-switch fault is caught by model_gain on a new
        command, model_fit, which fits the model and runs it without the
        whole receiver. Whole-receiver mismatch stays in ``make mismatch``.
-     - The final CI run in a fresh clone with an empty HOME; its time and
-       the CPU table are given below the table. Gain moved by at most
+     - The final CI run (``.ci/run`` in a fresh clone of commit bb1c874
+       with an empty HOME, 8 cores, nothing else running) took 16 min 26 s
+       and 101.2 CPU-minutes of user time (1.5 of system), against 250
+       before: the model bench 29.0 run-minutes, conversion 21.4, bandwidth
+       16.7, the short mismatch bench 9.4 and both faults of the receiver
+       5.2 (table below). Gain moved by at most
        0.012 dB and S11 by 0.037 dB with the shorter records, and the
        conversion_settled row holds at 1.20 mV worst (ss_hot, 0.5 GHz,
        extracted).
@@ -549,3 +553,100 @@ blocks from their schematics, as in ``signoff run``; "schematic" figures add
      - startup, enable_edge and supply_loss benches: met at every corner
        (Section 7 of the datasheet) and at every crossing
        (sweeps/crossings.txt).
+
+CI cost by configuration and bench
+----------------------------------
+
+The table below is the one that the final CI run above printed at its end
+(``sweeps/cpu_table.py`` over signoff's run folders, build/signoff/NAME). A
+run is one tool invocation: an ngspice deck and its post script count as two,
+and a planted fault counts the runs of its nested sign-off. Run-minutes are
+each run's time from its command file to the last write of its log; every run
+is single-threaded, and in this run they add up to the CPU time within a few
+per cent (101.4 run-minutes against 101.2 CPU-minutes of user time). The netlist builds, the layout and the tests
+(51 s) are outside the table. Whole-receiver mismatch samples, corner
+crossings, two-tone IIP3 and the sweeps run outside CI, in their make targets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench, fault or check
+     - Runs
+     - Run-minutes
+   * - devmfrx
+     - spec/model
+     - 8
+     - 29.0
+   * - devmfrx
+     - spec/conversion
+     - 16
+     - 21.4
+   * - devmfrx
+     - spec/bandwidth
+     - 8
+     - 16.7
+   * - devmfrx
+     - spec/mismatch
+     - 80
+     - 9.4
+   * - devmfrx
+     - spec/noise
+     - 164
+     - 6.7
+   * - devmfrx
+     - spec/supply_loss
+     - 24
+     - 5.8
+   * - devmfrx
+     - faults/swapped_lo_phases
+     - 5
+     - 2.9
+   * - devmfrx
+     - faults/narrow_switches
+     - 12
+     - 2.3
+   * - devmfrx
+     - spec/model_fit
+     - 8
+     - 2.1
+   * - devmfrx
+     - spec/enable_edge
+     - 8
+     - 2.1
+   * - devmfrx
+     - spec/startup
+     - 8
+     - 1.8
+   * - devmfrx
+     - spec/stability
+     - 8
+     - 0.4
+   * - devmfrx
+     - cells
+     - 2
+     - 0.0
+   * - devmfrx_tia
+     - drc
+     - 2
+     - 0.4
+   * - devmfrx_tia
+     - spec/stability
+     - 8
+     - 0.3
+   * - devmfrx_tia
+     - faults/open_mirror_drain
+     - 3
+     - 0.1
+   * - devmfrx_tia
+     - cells
+     - 2
+     - 0.1
+   * - devmfrx_tia
+     - spec/coupling
+     - 4
+     - 0.0
+   * - all
+     - every tool run
+     - 370
+     - 101.4
