@@ -79,18 +79,24 @@ def read_samples(runs, bench, names):
 
 # ---- statistics -----------------------------------------------------------------
 
+def sigma_of(values):
+    return statistics.stdev(values) if len(values) > 1 else math.nan
+
+
+def spread(values):
+    """Mean and sample sigma (nan for one sample)."""
+    return statistics.fmean(values), sigma_of(values)
+
+
 def summary(rejection, gain, offset_i, offset_q):
-    met = sum(value >= LIMIT_DB for value in rejection)
-    spread = [statistics.stdev(values) if len(values) > 1 else math.nan
-              for values in (gain, offset_i, offset_q)]
     return {
         "samples": len(rejection),
         "median": statistics.median(rejection),
         "worst": min(rejection),
-        "met": met,
-        "gain_sigma": spread[0],
-        "offset_i": (statistics.fmean(offset_i), spread[1]),
-        "offset_q": (statistics.fmean(offset_q), spread[2]),
+        "met": sum(value >= LIMIT_DB for value in rejection),
+        "gain_sigma": sigma_of(gain),
+        "offset_i": spread(offset_i),
+        "offset_q": spread(offset_q),
     }
 
 
@@ -176,13 +182,10 @@ def format_table(receiver_log, short_log, held_log):
                           [f["gain_q_db"] - f["gain_db"] for f in receiver],
                           [f["offset_i_mv"] for f in held],
                           [f["offset_q_mv"] for f in held])
-    start_stats = summary([0.0] * len(receiver), [0.0] * len(receiver),
-                          [f["offset_i_mv"] for f in receiver],
-                          [f["offset_q_mv"] for f in receiver])
     emission = [f["emission_flo_dbm"] for f in receiver]
     whole_stats["emission"] = (statistics.median(emission), max(emission))
-    whole_stats["start_i"] = start_stats["offset_i"]
-    whole_stats["start_q"] = start_stats["offset_q"]
+    whole_stats["start_i"] = spread([f["offset_i_mv"] for f in receiver])
+    whole_stats["start_q"] = spread([f["offset_q_mv"] for f in receiver])
     short_stats = summary([f["image_rejection_db"] for f in short],
                           [f["gain_diff_db"] for f in short],
                           [f["offset_i_mv"] for f in short],

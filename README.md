@@ -49,6 +49,7 @@ extracted ones.
 | Power including LO buffers, 1 GHz LO | 18.16 mW | at most 24 mW | conversion bench, extracted TIA |
 | Output ripple at f_lo, 1 GHz LO (differential peak) | 28.8 mV | none | conversion bench, extracted TIA |
 | RF pin emission at 4 f_lo, 1 GHz LO | -40.0 dBm | none | conversion bench, extracted TIA |
+| RF pin emission at f_lo under mismatch, 1 GHz LO | median -61.6 dBm, worst -55.9 dBm, 24 samples | none | `make mismatch`, conversion bench, extracted TIA |
 | IF bandwidth, 1 GHz LO | 141.8 MHz | at least 50 MHz | bandwidth bench, extracted TIA |
 | In-band peaking | 0 dB | at most 2 dB | bandwidth bench, extracted TIA |
 | Estimated DSB NF, 10 MHz IF | 3.96 dB | at most 6.5 dB | noise bench, extracted TIA |
