@@ -251,6 +251,7 @@ set y_vcg       1.7
 set y_dec      16.4     ;# CREF and CCG in the bottom corners
 set y_vdd      44.0
 set y_settle   54.3
+set y_sw       20.5     ;# bypass switches and their inverter, below the NMOS row
 set y_vctl     55.1
 set y_bp_aux   55.9
 set y_bn_aux   56.7
@@ -295,7 +296,7 @@ proc seq {from to {step 1}} {
 proc half {h} {
     global row_a row_b row_n row_p y_out y_vdd y_settle y_vctl y_bp_aux y_bn_aux
     global y_pin res_base field_y0 col_a col_b col_c t_in t_out t_d1 quad_a quad_b
-    global y_bpp y_bpn y_vtl
+    global y_bpp y_bpn y_vtl y_sw
     set y_own   [expr {$h eq "p" ? $y_bpp : $y_bpn}]
     set y_other [expr {$h eq "p" ? $y_bpn : $y_bpp}]
     set ::mirror [expr {$h eq "n"}]
@@ -317,14 +318,23 @@ proc half {h} {
     mos m2p$h sky130_fd_pr__pfet_01v8 -72.0 $row_p 32 10 0.25
     mos m5$h  sky130_fd_pr__nfet_01v8_lvt -50.0 $row_n 5 4 1
     mos m2n$h sky130_fd_pr__nfet_01v8_lvt -72.0 $row_n 30 3 0.25
-    mos msn$h sky130_fd_pr__nfet_01v8 -85.5 $row_n 1 1 0.15 viagt 0
-    mos msp$h sky130_fd_pr__nfet_01v8 -88.5 $row_n 1 1 0.15 viagt 0
     mos m1a$h sky130_fd_pr__nfet_01v8_lvt -$quad_a $row_a 10 5 0.25 viagt 0 viagb 0
     mos m1b$h sky130_fd_pr__nfet_01v8_lvt $quad_b $row_b 9 5 0.25 viagt 0 viagb 0
 
-    # ---- offset servo: load under the field, pair beside C_ntr --------------
+    # ---- bypass switches and their inverter, one row below the NMOS row -------
+    # Each transmission gate is a pfet beside its nfet: g2p first, then g2n,
+    # then the inverter that makes this half's settle_b.
+    mos mspb$h sky130_fd_pr__pfet_01v8_lvt -89.0 $y_sw 1 2 0.5
+    mos msp$h  sky130_fd_pr__nfet_01v8_lvt -85.0 $y_sw 1 2 0.5
+    mos msnb$h sky130_fd_pr__pfet_01v8_lvt -79.3 $y_sw 1 2 0.5
+    mos msn$h  sky130_fd_pr__nfet_01v8_lvt -74.7 $y_sw 1 2 0.5
+    mos msip$h sky130_fd_pr__pfet_01v8 -69.3 $y_sw 1 2 0.15
+    mos msin$h sky130_fd_pr__nfet_01v8 -65.7 $y_sw 1 1 0.15
+
+    # ---- offset servo: load under the field, pair and catch beside C_ntr -----
+    # Fingers 1, 2, 5 and 6 are the pair, 3 and 4 the catch on vref.
     device rd$h sky130_fd_pr__res_high_po_1p41 -36.0 $res_base -base l 10.5 nx 2 snake 1
-    mos mv$h sky130_fd_pr__nfet_01v8_lvt -10.0 35.5 6 4 0.5
+    mos mv$h sky130_fd_pr__nfet_01v8_lvt -10.0 35.5 8 4 0.5
 
     # ---- DC sink -----------------------------------------------------------
     device r1$h sky130_fd_pr__res_high_po_2p85 -95.0 $row_n l 11.89 nx 2 snake 1
@@ -477,7 +487,7 @@ proc half {h} {
     # ---- g2n: field, R_g, M2N gates and the bypass switch ------------------
     stack $xg2n $y_pin m1 m4
     wire m3 0.5 $xg2n $y_pin $xg2n [padtop m2n$h]
-    wire m2 0.26 [sdx msn$h 1] [padtop m2n$h] [gx m2n$h 1] [padtop m2n$h]
+    wire m2 0.26 $xg2n [padtop m2n$h] [gx m2n$h 1] [padtop m2n$h]
     via2 $xg2n [padtop m2n$h]
 
     # ---- g2p: field, R_g, M2P gates ----------------------------------------
@@ -504,61 +514,109 @@ proc half {h} {
     wire m3 0.5 $x $y_pin $x $y_bp_aux
     via2 $x $y_bp_aux
 
-    # ---- servo pair: gate on this half's output, drain on the other's bias --
-    # Sources on the bottom bus run down to the shared vtl line. Both rows
-    # of gate pads exist at L 0.5, and the top row carries the output.
+    # ---- servo pair and catch: sources on vtl, drains on the two biases -----
+    # The pair's gates take this half's output from the top row of pads and
+    # its drains cross to the other half's bias. The catch's gates take vref
+    # from the bottom row, and its drain stays on this half's bias.
     set m mv$h
     set ys [expr {35.5 - 1.0}]
     set yd [expr {35.5 + 1.0}]
-    sd_bus $m {0 1 3 5 6} $ys 0.6
-    sd_bus $m {2 4} $yd 0.6
-    set gv [gate_strap $m {1 2 3 4} top]
+    set yx 35.5
+    sd_bus $m {0 1 3 5 7 8} $ys 0.6
+    sd_bus $m {2 6} $yd 0.6
+    set gv [gate_strap $m {1 2 5 6} top]
+    gate_strap $m {3 4} bottom
     dummies $m
-    wire m2 0.3 [sdx $m 1] $ys [sdx $m 1] $y_vtl
+    via2 [sdx $m 7] $ys
+    wire m3 0.5 [sdx $m 7] $ys [sdx $m 7] $y_vtl
+    via2 [sdx $m 7] $y_vtl
     set xg -13.6
     via3 $xg $y_out
     wire m3 0.5 $xg $y_out $xg $gv
     via2 $xg $gv
     wire m2 0.26 $xg $gv [gx $m 1] $gv
-    set x [sdx $m 4]
+    set x [sdx $m 6]
     via2 $x $yd
     wire m3 0.5 $x $yd $x $y_other
     via3 $x $y_other
+    set x [sdx $m 4]
+    via1 $x $yx
+    via2 $x $yx
+    wire m3 0.5 $x $yx $x $y_own
+    via3 $x $y_own
 
-    # ---- bypass switches: drains to g2, sources to the bias buses ----------
-    # W is 1 um, so source and drain vias sit at different heights on their
-    # stripes and leave on met2 between the gate pads.
-    set ylo [expr {$row_n - 0.25}]
-    set yhi [expr {$row_n + 0.25}]
-    set m msn$h
-    via1 [sdx $m 1] $ylo
-    wire m2 0.26 [sdx $m 1] $ylo [sdx $m 1] [padtop m2n$h]
-    via1 [sdx $m 0] $yhi
-    wire m2 0.26 [sdx $m 0] $yhi [sdx $m 0] [expr {$row_n + 3.0}]
-    via2 [sdx $m 0] [expr {$row_n + 3.0}]
-    wire m3 0.5 [sdx $m 0] [expr {$row_n + 3.0}] [sdx $m 0] $y_bn_aux
-    via2 [sdx $m 0] $y_bn_aux
-    gvia [gx $m 0] [padbot $m]
-    pad m1 [gx $m 0] [padtop $m] 0.2 0.115
+    # ---- bypass switches: source and drain buses across each pair ----------
+    # Lower buses carry the bias side, upper ones the gate side. The nfet
+    # gates take settle on a strap over the row, the pfet gates settle_b on
+    # one under it.
+    set ylo [expr {$y_sw - 0.5}]
+    set yhi [expr {$y_sw + 0.5}]
+    set y_on  [expr {$y_sw + 1.3}]
+    set y_off [expr {$y_sw - 1.3}]
+    set y_dd  [expr {$y_sw + 2.8}]
 
-    set m msp$h
+    # g2p switch: bias bus up to bpp, gate-side bus across to the M2P gates
+    foreach m [list mspb$h msp$h] { via1 [sdx $m 0] $ylo; via1 [sdx $m 1] $yhi }
+    wire m2 0.26 [sdx mspb$h 0] $ylo [sdx msp$h 0] $ylo
+    via2 -87.0 $ylo
+    wire m3 0.5 -87.0 $ylo -87.0 $y_bp_aux
+    via2 -87.0 $y_bp_aux
     set yj [expr {$row_n + 3.5}]
-    via1 [sdx $m 1] $ylo
-    wire m2 0.26 [sdx $m 1] $ylo [sdx $m 1] $yj
-    wire m2 0.26 [sdx $m 1] $yj [gx m2p$h 2] $yj
+    wire m2 0.26 [sdx mspb$h 1] $yhi -82.3 $yhi
+    via2 -82.3 $yhi
+    wire m3 0.5 -82.3 $yhi -82.3 $yj
+    via2 -82.3 $yj
+    wire m2 0.26 -82.3 $yj [gx m2p$h 2] $yj
     via2 [gx m2p$h 2] $yj
     wire m3 0.5 [gx m2p$h 2] $yj [gx m2p$h 2] [padbot m2p$h]
-    via1 [sdx $m 0] $yhi
-    wire m2 0.26 [sdx $m 0] $yhi [sdx $m 0] [expr {$row_n + 4.5}]
-    via2 [sdx $m 0] [expr {$row_n + 4.5}]
-    wire m3 0.5 [sdx $m 0] [expr {$row_n + 4.5}] [sdx $m 0] $y_bp_aux
-    via2 [sdx $m 0] $y_bp_aux
-    gvia [gx $m 0] [padbot $m]
-    pad m1 [gx $m 0] [padtop $m] 0.2 0.115
-    wire m2 0.26 [gx $m 0] [padbot $m] [gx msn$h 0] [padbot $m]
-    via2 -87.0 [padbot $m]
-    wire m3 0.5 -87.0 [padbot $m] -87.0 $y_settle
-    via2 -87.0 $y_settle
+
+    # g2n switch: bias bus up to bn_aux, gate-side bus up to the M2N gate strap
+    foreach m [list msnb$h msn$h] { via1 [sdx $m 0] $ylo; via1 [sdx $m 1] $yhi }
+    wire m2 0.26 [sdx msnb$h 0] $ylo [sdx msn$h 0] $ylo
+    via2 -76.4 $ylo
+    wire m3 0.5 -76.4 $ylo -76.4 $y_bn_aux
+    via2 -76.4 $y_bn_aux
+    wire m2 0.26 [sdx msnb$h 1] $yhi [sdx msn$h 1] $yhi
+    via2 -77.6 $yhi
+    wire m3 0.5 -77.6 $yhi -77.6 [padtop m2n$h]
+    via2 -77.6 [padtop m2n$h]
+
+    # inverter: drains down to settle_b, sources stacked up to m3
+    via1 [sdx msip$h 1] $ylo
+    wire m2 0.26 [sdx msip$h 1] $ylo [sdx msip$h 1] $y_off
+    via1 [sdx msin$h 0] [expr {$y_sw - 0.25}]
+    wire m2 0.26 [sdx msin$h 0] [expr {$y_sw - 0.25}] [sdx msin$h 0] $y_off
+    stack [sdx msip$h 0] $yhi m1 m3
+    wire m3 0.5 [sdx msip$h 0] $yhi [sdx msip$h 0] $y_dd
+    via2 [sdx msip$h 0] $y_dd
+    stack [sdx msin$h 1] [expr {$y_sw + 0.25}] m1 m3
+    wire m3 0.5 [sdx msin$h 1] [expr {$y_sw + 0.25}] [sdx msin$h 1] 0.8
+    via2 [sdx msin$h 1] 0.8
+
+    # settle over the row, up to its bus
+    foreach m [list msp$h msn$h msip$h] { gvia [gx $m 0] [padtop $m] }
+    gvia [gx msin$h 0] [padtop msin$h]
+    foreach m [list msip$h msin$h] { pad m1 [gx $m 0] [padbot $m] 0.2 0.115 }
+    wire m2 0.26 [gx msin$h 0] [padtop msin$h] [gx msin$h 0] $y_on
+    wire m2 0.26 [gx msp$h 0] $y_on [gx msin$h 0] $y_on
+    via2 -72.0 $y_on
+    wire m3 0.5 -72.0 $y_on -72.0 $y_settle
+    via2 -72.0 $y_settle
+
+    # settle_b under the row
+    foreach m [list mspb$h msnb$h] { gvia [gx $m 0] [padbot $m] }
+    wire m2 0.26 [gx mspb$h 0] $y_off [sdx msin$h 0] $y_off
+
+    # pfet rings onto a vdd strap above the row, up to the vdd bus
+    foreach m [list mspb$h msnb$h msip$h] {
+        set x [gx $m 0]
+        ring_via $m top $x
+        wire m2 0.3 $x [ringtop $m] $x $y_dd
+    }
+    wire m2 0.26 [gx mspb$h 0] $y_dd [sdx msip$h 0] $y_dd
+    via2 -70.6 $y_dd
+    wire m3 0.5 -70.6 $y_dd -70.6 $y_vdd
+    via2 -70.6 $y_vdd
 
     # ---- DC sink: in up to the field, ground down to the bottom rail -------
     set yv [expr {[res_bottom r1$h] + 0.5}]
@@ -608,7 +666,7 @@ device rc  sky130_fd_pr__res_high_po_1p41 0 [expr {$y_settle - 6.3}] l 8.76 nx 2
 device rra sky130_fd_pr__res_high_po_1p41 -24.0 $res_base -base l 42.82 nx 4 snake 1
 device rrb sky130_fd_pr__res_high_po_1p41 -13.0 $res_base -base l 42.82 nx 4 snake 1
 device r1r sky130_fd_pr__res_high_po_2p85 16.5 $res_base -base l 42.93 nx 4 snake 1
-device rcg sky130_fd_pr__res_high_po_1p41 29.5 $res_base -base l 21.24 nx 2 snake 1
+device rcg sky130_fd_pr__res_high_po_0p35 29.5 $res_base -base l 59.5 nx 6 snake 1
 
 # ---- CG replica: one finger in each row of the quad, on the axis -----------
 mos m1ra sky130_fd_pr__nfet_01v8_lvt 0 $row_a 3 5 0.25 viagt 0 viagb 0
@@ -657,7 +715,7 @@ wire m2 0.4 -88.72 $y_bp_aux -43.1 $y_bp_aux
 wire m2 0.4 -41.8 $y_bp_aux 41.8 $y_bp_aux
 wire m2 0.4 43.1 $y_bp_aux 88.72 $y_bp_aux
 wire m2 0.4 -50.0 $y_vctl 50.0 $y_vctl
-wire m2 0.4 -87.0 $y_settle 87.0 $y_settle
+wire m2 0.4 -72.0 $y_settle 72.0 $y_settle
 
 # ---- neutralising capacitors: each output crosses to the other half --------
 wire m4 0.6 -1.3 $y_out -1.3 [expr {$y_cnn - 4.4}]
@@ -843,7 +901,11 @@ via2 -30.5 $y_vtl
 # ---- servo tracks: vtl under C_ntr, each half's bias across the axis -------
 wire m2 0.4 -30.5 $y_vtl [expr {-[sdx mvp 1]}] $y_vtl
 wire m4 0.4 -43.1 $y_bpp 21.5 $y_bpp
-wire m4 0.4 [sdx mvp 4] $y_bpn 43.1 $y_bpn
+wire m4 0.4 [sdx mvp 6] $y_bpn 43.1 $y_bpn
+
+# ---- vref to both catches, under C_ntr ---------------------------------------
+wire m2 0.26 -18.5 [padbot mvp] [expr {-[gx mvn 3]}] [padbot mvp]
+via2 -18.5 [padbot mvp]
 
 # ---- ports -----------------------------------------------------------------
 rect m4 -5.91 [expr {$y_cnp - 4.0}] -5.43 [expr {$y_cnp + 4.0}]

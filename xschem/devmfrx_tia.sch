@@ -221,11 +221,11 @@ C {lab_pin.sym} 2500 -1130 0 1 {name=l89 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 2500 -1070 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -1100 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {replica sink 19 kohm, 7x R1 at the same width} 2440 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -1400 0 0 {name=RCG L=42.75 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -1400 0 0 {name=RCG L=353.49 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 -1430 0 1 {name=l92 sig_type=std_logic lab=bn_cg}
 C {lab_pin.sym} 2900 -1370 0 1 {name=l93 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2880 -1400 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {CG gate filter 10 kohm, kit width 1.41} 2840 -1355 0 0 0.2 0.2 {}
+T {CG gate filter about 0.36 Mohm with CCG: 0.2 MHz corner for the bias noise (V9), tau 0.65 us} 2840 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CCG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -1130 0 1 {name=l95 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2900 -1070 0 1 {name=l96 sig_type=std_logic lab=vss}
@@ -339,42 +339,127 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -1100 0 0 {name=CREF model=cap_mim_m3_1 W
 C {lab_pin.sym} 4600 -1130 0 1 {name=l137 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 4600 -1070 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {reference decoupling 1.8 pF, one 30 x 30 unit} 4540 -1055 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MSNP L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MSNP L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l901 sig_type=std_logic lab=g2np}
-C {lab_pin.sym} 380 -200 0 0 {name=l902 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 420 -170 0 1 {name=l903 sig_type=std_logic lab=bn_aux}
-C {lab_pin.sym} 420 -200 0 1 {name=l904 sig_type=std_logic lab=vss}
-T {R_g bypass at power-up, W 1: a few kohm on, far below R_g} 340 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MSPP L=0.15 W=1 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l960 sig_type=std_logic lab=g2np}
+C {lab_pin.sym} 380 -200 0 0 {name=l961 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 420 -170 0 1 {name=l962 sig_type=std_logic lab=bn_aux}
+C {lab_pin.sym} 420 -200 0 1 {name=l963 sig_type=std_logic lab=vss}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 340 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=MSNPB L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 1 {name=l905 sig_type=std_logic lab=g2pp}
-C {lab_pin.sym} 780 -200 0 0 {name=l906 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 820 -170 0 1 {name=l907 sig_type=std_logic lab=bpp}
-C {lab_pin.sym} 820 -200 0 1 {name=l908 sig_type=std_logic lab=vss}
-T {R_g bypass at power-up, W 1: a few kohm on, far below R_g} 740 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MSNN L=0.15 W=1 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l964 sig_type=std_logic lab=bn_aux}
+C {lab_pin.sym} 380 100 0 0 {name=l965 sig_type=std_logic lab=settle_bp}
+C {lab_pin.sym} 420 130 0 1 {name=l966 sig_type=std_logic lab=g2np}
+C {lab_pin.sym} 420 100 0 1 {name=l967 sig_type=std_logic lab=vdd}
+T {pfet of the same gate, on its half's settle_b: conducts where the nfet fades near 1 V; L 0.5 keeps both off far below 1/R_g at 85 C} 340 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MSPP L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -230 0 1 {name=l909 sig_type=std_logic lab=g2nn}
-C {lab_pin.sym} 1580 -200 0 0 {name=l910 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 1620 -170 0 1 {name=l911 sig_type=std_logic lab=bn_aux}
-C {lab_pin.sym} 1620 -200 0 1 {name=l912 sig_type=std_logic lab=vss}
-T {R_g bypass at power-up, W 1: a few kohm on, far below R_g} 1540 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=MSPN L=0.15 W=1 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 1 {name=l968 sig_type=std_logic lab=g2pp}
+C {lab_pin.sym} 780 -200 0 0 {name=l969 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 820 -170 0 1 {name=l970 sig_type=std_logic lab=bpp}
+C {lab_pin.sym} 820 -200 0 1 {name=l971 sig_type=std_logic lab=vss}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 740 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MSPPB L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -230 0 1 {name=l913 sig_type=std_logic lab=g2pn}
-C {lab_pin.sym} 1980 -200 0 0 {name=l914 sig_type=std_logic lab=settle}
-C {lab_pin.sym} 2020 -170 0 1 {name=l915 sig_type=std_logic lab=bpn}
-C {lab_pin.sym} 2020 -200 0 1 {name=l916 sig_type=std_logic lab=vss}
-T {R_g bypass at power-up, W 1: a few kohm on, far below R_g} 1940 -155 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 70 0 1 {name=l972 sig_type=std_logic lab=bpp}
+C {lab_pin.sym} 780 100 0 0 {name=l973 sig_type=std_logic lab=settle_bp}
+C {lab_pin.sym} 820 130 0 1 {name=l974 sig_type=std_logic lab=g2pp}
+C {lab_pin.sym} 820 100 0 1 {name=l975 sig_type=std_logic lab=vdd}
+T {pfet of the same gate, on its half's settle_b: conducts where the nfet fades near 1 V; L 0.5 keeps both off far below 1/R_g at 85 C} 740 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MSNN L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 1 {name=l976 sig_type=std_logic lab=g2nn}
+C {lab_pin.sym} 1580 -200 0 0 {name=l977 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 1620 -170 0 1 {name=l978 sig_type=std_logic lab=bn_aux}
+C {lab_pin.sym} 1620 -200 0 1 {name=l979 sig_type=std_logic lab=vss}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 1540 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=MSNNB L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 1 {name=l980 sig_type=std_logic lab=bn_aux}
+C {lab_pin.sym} 1580 100 0 0 {name=l981 sig_type=std_logic lab=settle_bn}
+C {lab_pin.sym} 1620 130 0 1 {name=l982 sig_type=std_logic lab=g2nn}
+C {lab_pin.sym} 1620 100 0 1 {name=l983 sig_type=std_logic lab=vdd}
+T {pfet of the same gate, on its half's settle_b: conducts where the nfet fades near 1 V; L 0.5 keeps both off far below 1/R_g at 85 C} 1540 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=MSPN L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 1 {name=l984 sig_type=std_logic lab=g2pn}
+C {lab_pin.sym} 1980 -200 0 0 {name=l985 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 2020 -170 0 1 {name=l986 sig_type=std_logic lab=bpn}
+C {lab_pin.sym} 2020 -200 0 1 {name=l987 sig_type=std_logic lab=vss}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 1940 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 100 0 0 {name=MSPNB L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 1 {name=l988 sig_type=std_logic lab=bpn}
+C {lab_pin.sym} 1980 100 0 0 {name=l989 sig_type=std_logic lab=settle_bn}
+C {lab_pin.sym} 2020 130 0 1 {name=l990 sig_type=std_logic lab=g2pn}
+C {lab_pin.sym} 2020 100 0 1 {name=l991 sig_type=std_logic lab=vdd}
+T {pfet of the same gate, on its half's settle_b: conducts where the nfet fades near 1 V; L 0.5 keeps both off far below 1/R_g at 85 C} 1940 145 0 0 0.2 0.2 {}
+T {bypass switch drive} 2500 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MSIPP L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -230 0 1 {name=l992 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 -200 0 0 {name=l993 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 2520 -170 0 1 {name=l994 sig_type=std_logic lab=settle_bp}
+C {lab_pin.sym} 2520 -200 0 1 {name=l995 sig_type=std_logic lab=vdd}
+T {local inverter for the p half's pfets, drawn beside them, so the pin list stays as it was} 2440 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=MSINP L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 70 0 1 {name=l996 sig_type=std_logic lab=settle_bp}
+C {lab_pin.sym} 2480 100 0 0 {name=l997 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 2520 130 0 1 {name=l998 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 100 0 1 {name=l999 sig_type=std_logic lab=vss}
+T {its nfet: drives two pfet gates of about 10 fF} 2440 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=MSIPN L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -230 0 1 {name=l1100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 -200 0 0 {name=l1101 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 2920 -170 0 1 {name=l1102 sig_type=std_logic lab=settle_bn}
+C {lab_pin.sym} 2920 -200 0 1 {name=l1103 sig_type=std_logic lab=vdd}
+T {the n half's inverter} 2840 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=MSINN L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 70 0 1 {name=l1104 sig_type=std_logic lab=settle_bn}
+C {lab_pin.sym} 2880 100 0 0 {name=l1105 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 2920 130 0 1 {name=l1106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 100 0 1 {name=l1107 sig_type=std_logic lab=vss}
+T {its nfet} 2840 145 0 0 0.2 0.2 {}
 T {offset servo: out_p - out_n steers the M2P gate bias through R_g} 5000 -1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 -1400 0 0 {name=MVP L=0.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -385,7 +470,7 @@ C {lab_pin.sym} 5020 -1430 0 1 {name=l920 sig_type=std_logic lab=bpn}
 C {lab_pin.sym} 5020 -1370 0 1 {name=l921 sig_type=std_logic lab=vtl}
 C {lab_pin.sym} 4980 -1400 0 0 {name=l922 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 5020 -1400 0 1 {name=l923 sig_type=std_logic lab=vss}
-T {servo pair, W 16 L 0.5 lvt: 20 uA, 8 um2 for 2.7 mV offset, low VGS for the tail at ss_cold} 4940 -1355 0 0 0.2 0.2 {}
+T {servo pair, W 16 L 0.5 lvt: about 14 uA beside MXP, 8 um2 for 2.7 mV offset, low VGS for the tail at ss_cold} 4940 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5400 -1400 0 0 {name=MVN L=0.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -410,9 +495,29 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 5000 -800 0 0 {name=RDP L=21.27 model=res_
 C {lab_pin.sym} 5000 -830 0 1 {name=l932 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 5000 -770 0 1 {name=l933 sig_type=std_logic lab=bpp}
 C {lab_pin.sym} 4980 -800 0 0 {name=l934 sig_type=std_logic lab=vss}
-T {servo load 4.8 kohm, kit width 1.41: gm R near 1.8, loop gain near 18 below 5 kHz} 4940 -755 0 0 0.2 0.2 {}
+T {servo load 4.8 kohm, kit width 1.41: 20 uA at any output common mode, loop gain 11 to 21 below 5 kHz} 4940 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 5400 -800 0 0 {name=RDN L=21.27 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -830 0 1 {name=l935 sig_type=std_logic lab=bp_aux}
 C {lab_pin.sym} 5400 -770 0 1 {name=l936 sig_type=std_logic lab=bpn}
 C {lab_pin.sym} 5380 -800 0 0 {name=l937 sig_type=std_logic lab=vss}
 T {servo load, n side} 5340 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 -1400 0 0 {name=MXP L=0.5 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5820 -1430 0 1 {name=l1000 sig_type=std_logic lab=bpp}
+C {lab_pin.sym} 5780 -1400 0 0 {name=l1001 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 5820 -1370 0 1 {name=l1002 sig_type=std_logic lab=vtl}
+C {lab_pin.sym} 5820 -1400 0 1 {name=l1003 sig_type=std_logic lab=vss}
+T {servo catch, W 8 L 0.5 lvt on vref: takes the tail as the outputs fall, so bpp keeps its 20 uA and M2P its bias (V10)} 5740 -1355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6200 -1400 0 0 {name=MXN L=0.5 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6220 -1430 0 1 {name=l1004 sig_type=std_logic lab=bpn}
+C {lab_pin.sym} 6180 -1400 0 0 {name=l1005 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 6220 -1370 0 1 {name=l1006 sig_type=std_logic lab=vtl}
+C {lab_pin.sym} 6220 -1400 0 1 {name=l1007 sig_type=std_logic lab=vss}
+T {its twin on bpn: about 30% of the tail in operation, loop gain 11 to 21} 6140 -1355 0 0 0.2 0.2 {}
