@@ -154,7 +154,16 @@ in Sections 4 to 7.
    * -
      - R_g, res_high_po_0p35
      - 3.6 Mohm (L 3584 um, nfet gate) and 2.6 Mohm (L 2624 um, pfet gate),
-       each bypassed by an nfet_01v8 of W 1 um while settle is high
+       each bypassed while settle is high by a transmission gate of
+       nfet_01v8_lvt and pfet_01v8_lvt, W 2 um L 0.5 um, at most 17 kohm
+       from 0.4 to 1.0 V at ss_cold (0.22 us with 12.7 pF). Each half has
+       its own inverter (pfet_01v8 W 2 um, nfet_01v8 W 1 um) for the pfets'
+       gates
+   * -
+     - CG gate filter
+     - 0.36 Mohm (res_high_po_0p35, L 353.5 um) with 1.8 pF (CCG), a corner
+       near 0.2 MHz, so the bias chain's flicker noise does not reach the M1
+       gates
    * -
      - C_ntr
      - 0.206 pF (10 x 10 um), from each output to the other half's baseband
@@ -170,8 +179,10 @@ in Sections 4 to 7.
        outputs; the M2P bias diode split into two pfet_01v8 of W 10 um
        L 0.25 um, one for each half's gate bias, each joined to the common
        diode node through 4.8 kohm (res_high_po_1p41); the pair's crossed
-       drains move the two biases apart. Loop gain near 18 below a few kHz,
-       single pole from R_g and C_c
+       drains move the two biases apart. A catch pair of nfet_01v8_lvt
+       (W 8 um L 0.5 um, gates on vref) on the same tail feeds the two biases
+       equally, so each bias carries 20 uA at any output common mode. Loop
+       gain 11 to 21 below a few kHz, single pole from R_g and C_c
    * - devmfrx_bias
      - Mirrors of ibias
      - 20 uA to each common-gate replica and CMFB tail, 40 uA to each
@@ -260,6 +271,10 @@ the estimated wire loads of the top level. The sign-off prints these rows as met
 schematic, because the mixer, the LO buffers and the bias block are not drawn.
 Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml. The
 last column is the smallest distance to the limit over the corners and LOs.
+The conversion, bandwidth and model rows were last run before the bypass
+transmission gates, the servo's catch pair and the 0.36 Mohm CG gate filter
+were added. A conversion run with them at tt and 1 GHz gives 33.73 dB of
+gain, -12.44 dB of S11 and 18.18 mW, within 0.03 dB and 0.02 mW of the table.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +337,7 @@ last column is the smallest distance to the limit over the corners and LOs.
      - at most 6.5
      - 1.63
    * - Estimated DSB NF, 1 MHz IF (dB)
-     - 5.20
+     - 5.21
      - 6.21
      - 4.86
      - 4.27
@@ -357,19 +372,19 @@ last column is the smallest distance to the limit over the corners and LOs.
      - at least 95% (own row, tt)
      - 5 points
    * - Differential output offset I, mean -/+ 3 sigma of 40 samples (mV)
-     - -7.65 to 6.52
+     - -9.93 to 9.70
      - (not sampled)
      - (not sampled)
      - (not sampled)
      - within 50 (own row, tt)
-     - 42.3
+     - 40.1
    * - Differential output offset Q, mean -/+ 3 sigma of 40 samples (mV)
-     - -7.80 to 7.85
+     - -8.35 to 9.28
      - (not sampled)
      - (not sampled)
      - (not sampled)
      - within 50 (own row, tt)
-     - 42.1
+     - 40.7
    * - Power at 1 GHz LO (mW)
      - 18.16
      - 15.47
@@ -386,67 +401,67 @@ last column is the smallest distance to the limit over the corners and LOs.
      - 0.80
    * - Neutralising loop margin, worse of NC on and off (dB)
      - 10.64
-     - 12.60
+     - 12.62
      - 8.97
      - 9.12
      - at least 6
      - 2.97
    * - CMFB phase margin, worse of NC on and off (deg)
-     - 53.9
-     - 60.6
-     - 54.8
+     - 53.7
+     - 60.3
+     - 54.6
      - 51.2
      - at least 45
      - 6.2
    * - Operating point within 2% after power-up (us)
-     - 1.07
-     - 0.76
-     - 0.84
-     - 1.02
+     - 3.61
+     - 2.82
+     - 4.36
+     - 4.52
      - at most 30
-     - 28.93
+     - 25.48
    * - End of the power-up bypass (us)
-     - 10.23
+     - 10.24
      - 8.55
      - 11.02
      - 12.04
      - 2 to 25 (own row)
      - 6.55
    * - Settling time (ready) after power-up (us)
-     - 10.05
+     - 10.06
      - 8.37
-     - 10.84
+     - 10.85
      - 11.86
      - at most 30 (own row)
      - 18.14
    * - Settling time (ready) after nc_en rises (us)
      - 10.08
-     - 8.38
+     - 8.37
      - 10.84
      - 11.89
      - at most 30 (own row)
      - 18.11
    * - Settling time (ready) after a supply loss, worst of three cases (us)
-     - 10.05
+     - 10.06
      - 8.37
      - 10.85
      - 11.86
      - at most 30 (own row)
      - 18.14
    * - Gain at 1 MHz against 10 MHz IF, TIA with the mixer's source (dB)
-     - -0.02
      - 0.00
-     - -0.03
-     - -0.03
+     - 0.01
+     - -0.02
+     - -0.01
      - at least -1 (own row)
-     - 0.97
+     - 0.98
    * - Supply current of the start-up operating point (mA)
-     - 8.21
-     - 7.87
-     - 7.23
-     - 8.49
+     - 8.22
+     - 7.89
+     - 7.24
+     - 8.50
      - 6.0 to 11.1 (own row)
-     - 1.23
+     - 1.24
    * - Model gain against transistors, 0.5 GHz LO (dB)
      - 0.31
      - 0.22
@@ -493,7 +508,7 @@ come from the model itself (Section 10); their transistor side is the same
 run as the conversion gain rows.
 
 The settling time is the ready time: the later of the operating point coming
-within 2% (the locked start-up row, at most 1.07 us after power-up) and the
+within 2% (the locked start-up row, at most 4.52 us after power-up) and the
 end of the bypass pulse, which is the later event in every run (Section 7).
 
 .. figure:: if_response.png
@@ -510,10 +525,11 @@ schematic, as schematic / extracted. The schematic figures are from
 ``signoff sim signoff/devmfrx.toml ... --schematic`` (the benches of
 ``make schematic-run``) on the same netlists, and the extracted ones from
 Section 5.1. The drawn wiring adds about 120 fF to each TIA output, which
-costs 20 to 24 MHz of IF bandwidth and about 4 degrees of CMFB margin, while
-the neutralising loop's margin is 0.4 to 0.55 dB larger. Gain, S11 and NF
-move by less than 0.1 dB. The 1 MHz NF of the worst mismatch sample is as
-high on the schematic as when extracted (case V9 of the design review).
+costs 20 to 24 MHz of IF bandwidth and about 3.5 degrees of CMFB margin,
+while the neutralising loop's margin is 0.4 to 0.56 dB larger. Gain, S11 and NF
+move by less than 0.1 dB, and so does the 1 MHz NF of the worst mismatch
+sample. The rows from conversion, bandwidth and the model predate the changes
+named in Section 5.1.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +576,7 @@ high on the schematic as when extracted (case V9 of the design review).
      - 3.61 / 3.63
      - 3.08 / 3.08
    * - NF, 1 MHz IF (dB)
-     - 5.23 / 5.20
+     - 5.23 / 5.21
      - 6.24 / 6.21
      - 4.84 / 4.86
      - 4.30 / 4.27
@@ -570,10 +586,10 @@ high on the schematic as when extracted (case V9 of the design review).
      - 40 / 40
      - 40 / 40
    * - Worst mismatch sample's NF at 1 MHz (dB, not held)
-     - 6.84 / 6.74
-     - 7.13 / 7.09
-     - 7.72 / 7.58
-     - 7.16 / 6.95
+     - 5.52 / 5.42
+     - 6.48 / 6.40
+     - 5.23 / 5.22
+     - 4.67 / 4.54
    * - NF rise with nc_en low (dB)
      - 4.53 / 4.56
      - 5.07 / 5.08
@@ -596,36 +612,36 @@ high on the schematic as when extracted (case V9 of the design review).
      - 0.66 / 0.85
    * - Neutralising loop margin (dB)
      - 10.20 / 10.64
-     - 12.20 / 12.60
-     - 8.42 / 8.97
-     - 8.72 / 9.12
+     - 12.20 / 12.62
+     - 8.41 / 8.97
+     - 8.71 / 9.12
    * - CMFB phase margin (deg)
-     - 57.9 / 53.9
-     - 64.6 / 60.6
-     - 58.5 / 54.8
-     - 55.0 / 51.2
+     - 57.2 / 53.7
+     - 63.9 / 60.3
+     - 57.9 / 54.6
+     - 54.4 / 51.2
    * - Operating point within 2% after power-up (us)
-     - 1.02 / 1.07
-     - 0.71 / 0.76
-     - 0.80 / 0.84
-     - 0.98 / 1.02
+     - 3.41 / 3.61
+     - 2.64 / 2.82
+     - 4.13 / 4.36
+     - 4.29 / 4.52
    * - End of the power-up bypass (us)
-     - 10.23 / 10.23
+     - 10.23 / 10.24
      - 8.54 / 8.55
      - 11.02 / 11.02
      - 12.04 / 12.04
    * - Settling (ready) time after power-up (us)
-     - 10.05 / 10.05
+     - 10.05 / 10.06
      - 8.36 / 8.37
-     - 10.84 / 10.84
-     - 11.86 / 11.86
+     - 10.84 / 10.85
+     - 11.87 / 11.86
    * - Settling (ready) time after nc_en rises (us)
-     - 10.07 / 10.08
-     - 8.38 / 8.38
+     - 10.08 / 10.08
+     - 8.38 / 8.37
      - 10.84 / 10.84
      - 11.89 / 11.89
    * - Settling (ready) time after a supply loss, worst case (us)
-     - 10.06 / 10.05
+     - 10.05 / 10.06
      - 8.37 / 8.37
      - 10.85 / 10.85
      - 11.86 / 11.86
@@ -650,8 +666,7 @@ amplitude ratio g and the phase error t of the whole path.
 and 1 GHz with the extracted TIA beside the short bench's 40, and records both
 in sweeps/mismatch.txt. The conversion record ends 252 ns after the LO starts,
 before the offset servo has acted (its closed-loop time constant is near
-2 us by hand estimate, from a loop gain near 18 and the pole of R_g with C_c
-near 4.4 kHz), so the same 24 samples run again with the bias block's bypass
+2.5 us, from its high-pass at 60 to 71 kHz, Section 6), so the same 24 samples run again with the bias block's bypass
 held on (sweeps/hold_bypass.py). That shortens the servo's time constant to
 nanoseconds without moving the operating point, since no DC current flows in
 R_g, and only those runs' offsets are read; their gain (24.1 dB at tt) is
@@ -666,30 +681,37 @@ that of the receiver during the pulse, not its own.
      - Short bench, 40 samples
    * - Image rejection, median (dB)
      - 42.6
-     - 47.3
+     - 44.5
    * - Image rejection, worst sample (dB)
      - 33.5
-     - 33.6
+     - 33.8
    * - Samples with image rejection at least 30 dB
      - 24 of 24
      - 40 of 40 (own row, at least 95%)
    * - I/Q gain difference, sigma (dB)
      - 0.185
-     - 0.132
+     - 0.135
    * - Output offset I, settled, mean -/+ 3 sigma (mV)
      - -8.2 to 6.5
-     - -7.7 to 6.5 (own row, within 50)
+     - -9.9 to 9.7 (own row, within 50)
    * - Output offset Q, settled, mean -/+ 3 sigma (mV)
      - -9.9 to 9.7
-     - -7.8 to 7.9 (own row, within 50)
+     - -8.4 to 9.3 (own row, within 50)
    * - Output offset I and Q in the first 252 ns after the LO starts,
        mean -/+ 3 sigma (mV)
      - -47.4 to 49.3 and -61.3 to 63.4
      - (not simulated)
 
-The short bench's gain difference is 0.132 dB sigma against 0.185 dB in the
-whole receiver, so it reads the median image rejection 4.7 dB high; the worst
-samples agree within 0.1 dB. It carries each switch as four series devices of
+The whole-receiver column is from the last ``make mismatch`` run, made before
+the servo's catch pair, the bypass transmission gates and the 0.36 Mohm CG
+gate filter were added, and the short bench's column from a run with them.
+The catch pair adds its own mismatch to the servo's and lowers the loop gain,
+which widens the short bench's settled offsets from -7.8 to 7.9 mV to -9.9 to
+9.7 mV. A sample number draws other devices in another netlist, so the image
+rejection samples do not compare one to one. Before these changes the short
+bench's gain difference was 0.132 dB sigma against 0.185 dB in the whole
+receiver, and it read the median image rejection 4.7 dB high while the worst
+samples agreed within 0.1 dB. It carries each switch as four series devices of
 the mixer's size, which averages their on-resistance mismatch by two; that
 may account for part of the difference, which was not isolated. Before the
 repairs (design review, cases V5 and V8: CG mirrors W 10 L 1 and no offset
@@ -853,26 +875,44 @@ to the baseband node rises as 1/f^2 and falls as 1/(R_g C_c^2), which is why
 R_g is 3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz
 was 9.15 dB at ss_hot. The four gate resistors of a TIA hold 12.4 mm of
 res_high_po 0.35 um wide, drawn as four meanders under the capacitor field.
-The offset servo's loop, with its gain near 18 below the R_g C_c pole, adds a
-high-pass near 80 kHz by hand estimate, which leaves 1 MHz untouched.
+The offset servo's loop, with its gain of 11 to 21 below the R_g C_c pole,
+adds a high-pass at 60 to 71 kHz (an AC run of the TIA alone, with no peaking
+above it), which leaves 1 MHz untouched. The bypass switches add nothing
+measurable when off: removing them moves the 1 MHz NF by 0.0005 dB at tt and
+ss_hot (schematic).
 
-The low-IF rows are nominal. In the 40 mismatch samples that the noise bench
-runs at each corner, the NF at 10 MHz stays within 0.16 dB of nominal, but the
-NF at 1 MHz spreads to 6.74 dB (tt), 7.09 dB (ss_hot), 7.58 dB (ss_cold) and
-6.95 dB (ff_cold) in its worst sample, and 1, 5, 2 and 1 of the 40 samples
-exceed 6.5 dB; the schematic gives the same spread (7.72 dB worst at
-ss_cold). Before the offset servo and the new CG mirrors, the same bench gave
-at most 6.00 dB at ss_cold (sigma 0.28 dB against 0.61 dB now); a sample
-number draws other devices in another netlist, so no sample compares one to
-one. In the worst samples the excess is flicker noise of the bias block's
-reference mirror (MN0) and CG master (MN1B), common to both halves, which
-reaches both M1 gates through the CG gate filter (10 kohm with 1.8 pF, a
-corner near 8.8 MHz) and which mismatch turns in part into differential
-output. A filter with its corner near 0.2 MHz cures the spread (worst 5.1 dB
-at ss_cold, 6.4 dB at ss_hot), but both versions tried slowed the CG bias at
-power-up enough to hold the outputs low at ss_cold, a start-up state of the
-offset servo (design review, cases V9 and V10), so the receiver keeps the
-10 kohm filter for now. No row holds the 1 MHz NF under mismatch.
+The low-IF rows are nominal, and the 1 MHz NF is checked under mismatch as
+well. The noise bench's 40 mismatch samples at each corner (extracted TIA)
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst 1 MHz NF (dB)
+     - Samples above 6.5 dB
+   * - tt
+     - 5.42
+     - 0 of 40
+   * - ss_hot
+     - 6.40
+     - 0 of 40
+   * - ss_cold
+     - 5.22
+     - 0 of 40
+   * - ff_cold
+     - 4.54
+     - 0 of 40
+
+With the first CG gate filter (10 kohm with 1.8 pF, a corner near 8.8 MHz)
+the same bench gave 6.74, 7.09, 7.58 and 6.95 dB, and 1, 5, 2 and 1 samples
+above 6.5 dB. The excess was flicker noise of the bias block's reference
+mirror (MN0) and CG master (MN1B), common to both halves, which reached both
+M1 gates and which mismatch turned in part into differential output. The
+0.36 Mohm filter stops it. It slows the CG bias at power-up, which once held
+the outputs low at ss_cold (design review, cases V9 and V10) and no longer
+does, since the servo's catch pair keeps the M2P bias when the outputs fall
+(Section 7).
 
 The estimated NF against IF is plotted below with cancellation on and off
 (``make nf-sweep``, the noise bench's source and formula at 10 points per
@@ -906,13 +946,54 @@ least with NC off at ff_cold (51.2 degrees, extracted), where the output
 common-mode pole is lowest.
 
 The offset servo is a third loop, differential and slow: the outputs, the
-servo pair and its 4.8 kohm loads, R_g and the M2P gates. Its gain is near 18
-at DC, and its only low pole is that of R_g with C_c and the gate (near
-4.4 kHz), so it crosses unity near 80 kHz by hand estimate, three decades
-below the poles of the output and the mirror. No bench breaks it. The
-start-up, enable-edge and supply-loss benches judge the eight auxiliary gates,
-which the servo drives, against their operating point over tens of
-microseconds, and no run showed the servo ringing or stuck.
+servo pair and its 4.8 kohm loads, R_g and the M2P gates. Its gain is 11 to
+21 at DC (a differential current into the outputs of the TIA alone, with the
+servo's tail on and off), and its only low pole is that of R_g with C_c and
+the gate (near 4.4 kHz), so the closed loop's high-pass sits at 60 to 71 kHz,
+three decades below the poles of the output and the mirror, with no peaking.
+No bench breaks it. The start-up, enable-edge and supply-loss benches judge
+the eight auxiliary gates, which the servo drives, against their operating
+point over tens of microseconds, and no run showed the servo ringing or stuck.
+
+The servo's pair draws its tail from the outputs, so with both outputs near
+0 V it would carry no current, and the 4.8 kohm loads would let both M2P gate
+biases rise by 51 to 68 mV (operating points of the TIA alone). M2P would then
+weaken and hold the outputs low until the gates returned through R_g. The
+catch pair, two more devices on the same tail with their gates on vref, takes
+the tail as the outputs fall and feeds it equally into the two biases, so
+each bias carries 20 uA at any output common mode and the shift is at most
+2.1 mV. In operation the catch pair takes about 30% of the tail, which lowers
+the loop gain from 15 to 29 to 11 to 21. The drawn TIA's own row holds this
+(signoff/devmfrx_tia.toml): its bench holds both outputs near 0 V through
+20 ohm for 10 us with settle low and times the output common mode and the
+supply current back to within 2%. The table below gives both designs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling after the release (us)
+     - M2P gate rise at the release (mV)
+     - Same, before the catch pair (us, mV)
+   * - tt
+     - 0.61
+     - -1.2
+     - 53.3, 13.5
+   * - ss_hot
+     - 0.67
+     - -0.6
+     - 46.3, 19.2
+   * - ss_cold
+     - 0.74
+     - -0.8
+     - 55.3, 9.3
+   * - ff_cold
+     - 0.53
+     - -1.4
+     - 58.6, 9.0
+
+The limit is 10 us, far below R_g C_c (36 us), because a recovery that waits
+on the gates takes tens of microseconds.
 
 ``make ntr-sweep`` runs the stability bench on the schematic with C_ntr at half
 and twice its value (sweeps/ntr_sweep.txt). At half C_ntr the neutralising
@@ -927,8 +1008,10 @@ current beyond 2% of their values in a separate operating point. The gate
 resistors alone would give time constants near 36 us, beyond the 30 us limit,
 so the bias block holds them bypassed for 8.6 to 12.0 us after power-up.
 Every monitored signal then comes within 2% of its operating point within
-1.07 us of the supply reaching 90% (the locked start-up row). The receiver is
-not ready then: while the pulse lasts R_g is shorted by about 3 kohm, the
+4.52 us of the supply reaching 90% (the locked start-up row, 2.82 to 4.52 us
+over the corners). The baseband nodes are the last to settle, since the CG
+gate filter's 0.65 us time constant delays the CG bias. The receiver is
+not ready then: while the pulse lasts R_g is shorted by 1 to 17 kohm, the
 auxiliary path's high-pass sits near 5 MHz and the gain at 10 MHz is 24.1 dB
 at tt instead of 33.7 dB (the held-bypass conversion runs of
 ``make mismatch``). Each bench therefore prints the ready time, the later of
@@ -938,13 +1021,13 @@ power_up_ready), the end of the pulse being the later event at every corner.
 
 The same judgement is made after two other events. The enable-edge bench holds
 nc_en low, so the auxiliary gates sit at their clamped levels, then raises it
-through its 1 kohm source; the operating point returns within 2.36 us and the
-receiver is ready 8.38 to 11.89 us after the edge (row enable_settling). The
+through its 1 kohm source. The operating point returns within 0.71 us and the
+receiver is ready 8.37 to 11.89 us after the edge (row enable_settling). The
 supply-loss bench takes vdd and vddlo to 0 V for 1 us and for 10 us, and to
 half supply for 10 us, with ibias and nc_en held up; the bypass fires in every
-case, the operating point returns within 5.79 us of the supply returning to
-90% (ss_cold, where the W 1 um bypass switch has the least gate drive), and
-the receiver is ready 8.34 to 11.86 us after it (row supply_loss_settling). A supply
+case, the operating point returns within 4.07 us of the supply returning to
+90% (ff_cold), and the receiver is ready 8.34 to 11.86 us after it (row
+supply_loss_settling). A supply
 return faster than about 50 ns, which would leave the detector too little
 time to empty the capacitor, was not run.
 
@@ -961,11 +1044,19 @@ dummies. Each half's coupling capacitors sit over its own half, the two C_ntr
 sit on the axis, and the outputs never cross each other or run beside the
 other half's baseband, neutralising or auxiliary-gate nets. CCMP fills the
 centre of the capacitor field, and CREF and CCG sit in the lower corners. The
-offset servo's pair is two devices, one in each half as mirror images beside
-the C_ntr units, each with its gate on its own half's output and its drain on
-a met4 track across the axis to the other half's M2P bias; its loads lie
-under the capacitor field and its tail beside the CMFB tail. Every device has
-its own guard ring, and the core has a substrate ring.
+offset servo's pair and catch pair share one 8-finger row in each half, as
+mirror images beside the C_ntr units, with the catch's two fingers at the
+centre of the pair's four and a dummy at each end. The pair's gates take the
+half's own output from the top row of gate pads and its drains cross the axis
+on a met4 track to the other half's M2P bias. The catch's gates take vref
+from the bottom row through one met2 strap under both C_ntr units, and its
+drain stays on the half's own bias. The servo's loads lie under the capacitor
+field and its tail beside the CMFB tail. The bypass switches and their
+inverter form one row below each half's NMOS row, each transmission gate's
+pfet beside its nfet with source and drain buses across both, settle on a
+strap over the row and settle_b on one under it. Every device has its own
+guard ring, the pfets' rings are tied to vdd, and the core has a substrate
+ring.
 
 The figures below are from ``signoff run signoff/devmfrx_tia.toml``, which
 also runs DRC (KLayout and Magic, no violation), LVS (match) and C-only
@@ -980,19 +1071,22 @@ unconnected).
    * - Area
      - 51,497 um2 (273.9 x 188.1 um)
    * - Wiring capacitance
-     - 3,802 fF, of which about 2.6 pF is Magic's met3 to met4 overlap inside
+     - 3,862 fF, of which about 2.6 pF is Magic's met3 to met4 overlap inside
        the MIM units
    * - Output coupling to the other half (own row, at most 20 fF)
-     - 9.78 fF
+     - 9.72 fF
    * - Neutralising loop margin, drawn TIA alone, worst (at least 6 dB)
-     - 8.84 dB (ss_cold)
+     - 8.85 dB (ss_cold)
+   * - Output release settling, drawn TIA alone, worst (own row, at most
+       10 us)
+     - 0.74 us (ss_cold)
 
 The drawn TIA's own row is judged on the TIA alone, with its four bias
 currents from the testbench at the bias block's nominal values, because the
-bias block is not drawn; its worst margin is 0.13 dB below the receiver's
-(8.97 dB at ss_cold). Of the 9.78 fF of output coupling, 9.69 fF was there
-before the servo was drawn, the met3 to met4 overlap under the other half's
-C_ntr unit itself; the servo's tracks add the rest. Magic counts that
+bias block is not drawn. Its worst margin is 0.12 dB below the receiver's
+(8.97 dB at ss_cold). Of the 9.72 fF of output coupling, 9.69 fF is the met3
+to met4 overlap under the other half's C_ntr unit itself, and the servo's
+tracks add the rest. Magic counts that
 overlap inside every MIM unit, about 4.5% of each capacitor, so the extracted
 figures carry that small excess.
 
@@ -1337,14 +1431,16 @@ below were made for SKY130, each with its reason.
    * - Auxiliary gate bypass
      - Not described
      - A pulse at power-up, on the enable edge and after a supply loss,
-       because the gate resistors' 36 us time constant would otherwise set
-       the receiver's recovery
+       through transmission gates that conduct at every gate level, because
+       the gate resistors' 36 us time constant would otherwise set the
+       receiver's recovery
    * - Output offset
      - Not described
      - A servo on each TIA's outputs that moves the two halves' M2P gate
        biases apart, because the auxiliary nfet and pfet of each half take
        their 1.3 mA from separate bias diodes and their mismatch gave up to
-       94 mV of differential offset
+       94 mV of differential offset. A catch pair keeps its bias currents
+       when both outputs fall
    * - Passives
      - Not given
      - MIM arrays of 30 x 30 um units and resistors at the kit's drawn
@@ -1396,9 +1492,9 @@ estimated, and the sign-off labels the receiver's rows as met on the
 schematic. The Q-channel TIA is the I-channel's extracted netlist, and its own
 layout and the on-chip generation of the LO phases are later work. The NF is
 an estimate (Section 6) and is held only at 1 and 10 MHz, the 1 MHz figure
-only without mismatch; under mismatch it exceeds 6.5 dB in a few samples, and
-the fix waits on a start-up state of the offset servo (design review, cases V9
-and V10). Image rejection and the output offsets are held on the
+only without mismatch, although the noise bench's 40 mismatch samples keep
+it at or below 6.40 dB at every corner (Section 6). Image rejection and the
+output offsets are held on the
 short mismatch bench at tt and 1 GHz alone; whole-receiver samples run
 outside CI (``make mismatch``, Section 5.3). IIP3 on transistors is run at tt
 and 1 GHz only, outside CI. The model covers the

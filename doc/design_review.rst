@@ -162,7 +162,8 @@ last column names another run.
        s F (0.1 added to F at 1 MHz) was not needed for 6.5 dB.
      - low_if_nf: 6.21 dB at ss_hot, 5.20 dB at tt (9.15 and 7.51 dB before
        the change), met. low_if_droop: within 0.03 dB, met. Under mismatch
-       the 1 MHz NF is not held (case V9).
+       the 1 MHz NF is printed, not held, and stays at or below 6.40 dB
+       (case V9).
        power_up_bypass and startup rows met.
 
 The plan's remarks on the resistor sink were borne out: the sink's own noise
@@ -519,21 +520,22 @@ blocks from their schematics, as in ``signoff run``; "schematic" figures add
        2 and 1 of 40 samples exceed 6.5 dB (7.72 dB worst on the schematic);
        before them the same bench gave at most 6.00 dB at ss_cold.
      - medium
-     - Open. In the worst samples the excess is flicker noise of the bias
-       block's MN0 and MN1B, common to both halves, which reaches both M1
-       gates through the CG gate filter (10 kohm with CCG, corner near
-       8.8 MHz); an AC current on ibias reaches the differential output 290
-       times more strongly in the worst extracted sample at ss_cold than in
-       an ordinary one, and holding vcg at AC ground removes it. A 0.35 Mohm
-       TIA filter (drawn) and a 1 Mohm, 5 pF bias-side filter with a settle
-       bypass each cured the spread, but each broke start-up at ss_cold
-       (case V10), so both were withdrawn (doc/failures.rst).
-     - Noise bench, 40 mismatch samples at each corner (extracted): the
-       nf_mismatch row (10 MHz, at most 7 dB) is met in 40 of 40 at every
-       corner, and the 10 MHz NF stays within 0.16 dB of nominal. With the
-       filters the worst 1 MHz figure was 5.13 and 6.41 dB at ss_cold and
-       ss_hot (TIA filter, extracted) and 5.08 and 6.38 dB (bias filter,
-       schematic). The 1 MHz figures are printed, not held.
+     - In the worst samples the excess is flicker noise of the bias block's
+       MN0 and MN1B, common to both halves, which reached both M1 gates
+       through the CG gate filter (10 kohm with CCG, corner near 8.8 MHz).
+       An AC current on ibias reached the differential output 290 times more
+       strongly in the worst extracted sample at ss_cold than in an ordinary
+       one, and holding vcg at AC ground removed it. The TIA's CG gate filter
+       is now 0.36 Mohm (res_high_po_0p35, L 353.5 um) with CCG, a corner near
+       0.2 MHz. It first broke start-up at ss_cold (case V10) and was
+       withdrawn, and it stays in now that V10 is fixed. A 1 Mohm, 5 pF
+       bias-side filter was also tried and withdrawn (doc/failures.rst).
+     - Noise bench, 40 mismatch samples at each corner (extracted): worst
+       1 MHz NF 5.42 (tt), 6.40 (ss_hot), 5.22 (ss_cold) and 4.54 dB
+       (ff_cold), no sample above 6.5 dB. The nf_mismatch row (10 MHz, at
+       most 7 dB) is met in 40 of 40 at every corner. The 1 MHz figures
+       under mismatch are printed, not held by a row. Start-up settles in
+       2.82 to 4.52 us, the CG bias being the last to arrive.
    * - V10
      - Found while trying fixes for V9: with the outputs near 0 V the servo
        pair carries no current, so no current flows in its 4.8 kohm loads
@@ -544,15 +546,23 @@ blocks from their schematics, as in ``signoff run``; "schematic" figures add
        TIA filter, and start-up took 10.5 us instead of 0.80 us with the
        bias filter.
      - high
-     - Open. The receiver as built does not enter the state: start-up,
-       enable-edge and supply-loss runs settle at the four corners and at
-       the ten crossings. A servo whose loads keep their current when the
-       pair is off (a standing current into the two bias nodes, or a tail
-       that cannot starve) would remove it, and is the condition for the V9
-       filter.
-     - startup, enable_edge and supply_loss benches: met at every corner
-       (Section 7 of the datasheet) and at every crossing
-       (sweeps/crossings.txt).
+     - A catch pair (nfet_01v8_lvt W 8 L 0.5, gates on vref) shares the
+       servo's tail and feeds the two M2P gate biases equally, so each bias
+       carries 20 uA at any output common mode. With both outputs at 0 V the
+       biases move by at most 2.1 mV instead of 51 to 68 mV (operating points
+       of the TIA alone). The catch takes about 30% of the tail in
+       operation, so the servo's loop gain is 11 to 21 instead of 15 to 29.
+       The bypass switches are now transmission gates (case S2 of the
+       start-up review), which conduct at 17 kohm or less from 0.4 to 1.0 V
+       at ss_cold.
+     - output_release_settling row of the drawn TIA (own, at most 10 us):
+       both outputs held near 0 V through 20 ohm for 10 us with settle low,
+       then released. Output CM and supply current within 2% in 0.53 to
+       0.74 us; before the catch pair 46.3 to 58.6 us, with the M2P gates
+       9 to 19 mV high at the release. startup, enable_edge and supply_loss
+       met at every corner with the 0.36 Mohm filter (Section 7 of the
+       datasheet). output_offset_i and output_offset_q: -9.93 to 9.70 mV and
+       -8.35 to 9.28 mV at 3 sigma (extracted).
 
 CI cost by configuration and bench
 ----------------------------------

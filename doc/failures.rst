@@ -97,7 +97,7 @@ so their mismatch, with that of M1 and the M3 to M4 mirror, flows into the
 outputs now steers the M2P gate bias of the two halves through R_g, and the
 same run gives 7.65 mV (I) and 7.85 mV (Q) at 3 sigma.
 
-**Bias noise at 1 MHz under mismatch, not yet fixed.** With the offset servo
+**Bias noise at 1 MHz under mismatch.** With the offset servo
 and the new CG mirrors, 40 mismatch samples of the noise bench gave a 1 MHz NF
 up to 7.58 dB at ss_cold (extracted) and 7.72 dB on the schematic, and up to
 five samples a corner above 6.5 dB, against 6.00 dB at most before. In the
@@ -115,8 +115,20 @@ at ss_cold instead of 0.80 us (schematic). In both, the slower CG bias let the
 outputs fall to near 0 V within the first microsecond; with the outputs low
 the servo pair carries no current, so the M2P gate biases sit about 50 mV
 high, M2P stays weak and the outputs recover only as the auxiliary gates
-settle. Both were withdrawn; the receiver keeps the 10 kohm filter, and the
-servo's start-up state is a case of the design review (V10).
+settle. Both were withdrawn at first, and the servo's start-up state became a
+case of the design review (V10). A catch pair on the servo's tail, with its
+gates on vref, now keeps 20 uA in each bias when the outputs fall, so the
+biases move by 2.1 mV at most. With it the 0.36 Mohm filter is back in the
+TIA, the worst 1 MHz NF under mismatch is 6.40 dB (ss_hot, extracted) and
+start-up settles in 4.52 us at worst.
+
+**Bypass switch without gate drive.** The R_g bypass switches were nfet_01v8
+of W 1 um. At ss_cold their source sits at 0.77 V and their gate at 1.62 V,
+so a gate kicked 0.2 V above its bias, as by a late reference, barely drew the
+switch into conduction. Each is now a transmission gate of nfet_01v8_lvt and
+pfet_01v8_lvt, W 2 um L 0.5 um, with an inverter in each half for the pfet
+gates, and conducts at 17 kohm or less from 0.4 to 1.0 V at ss_cold. At
+L 0.5 um the off switches leave the 1 MHz NF unchanged within 0.001 dB.
 
 4. Bias
 -------

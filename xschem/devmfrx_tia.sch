@@ -225,7 +225,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -1400 0 0 {name=RCG L=353.49 model=re
 C {lab_pin.sym} 2900 -1430 0 1 {name=l92 sig_type=std_logic lab=bn_cg}
 C {lab_pin.sym} 2900 -1370 0 1 {name=l93 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2880 -1400 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {CG gate filter about 0.36 Mohm with CCG: 0.2 MHz corner for the bias noise (V9), tau 0.65 us} 2840 -1355 0 0 0.2 0.2 {}
+T {CG gate filter about 0.36 Mohm with CCG: 0.2 MHz corner keeps the bias flicker noise off M1 under mismatch, tau 0.65 us} 2840 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CCG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -1130 0 1 {name=l95 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 2900 -1070 0 1 {name=l96 sig_type=std_logic lab=vss}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 420 -230 0 1 {name=l960 sig_type=std_logic lab=g2np}
 C {lab_pin.sym} 380 -200 0 0 {name=l961 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 420 -170 0 1 {name=l962 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 420 -200 0 1 {name=l963 sig_type=std_logic lab=vss}
-T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 340 -155 0 0 0.2 0.2 {}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 17 kohm at most with its pfet from 0.4 to 1 V at ss_cold (0.22 us with C_c)} 340 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=MSNPB L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -368,7 +368,7 @@ C {lab_pin.sym} 820 -230 0 1 {name=l968 sig_type=std_logic lab=g2pp}
 C {lab_pin.sym} 780 -200 0 0 {name=l969 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 820 -170 0 1 {name=l970 sig_type=std_logic lab=bpp}
 C {lab_pin.sym} 820 -200 0 1 {name=l971 sig_type=std_logic lab=vss}
-T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 740 -155 0 0 0.2 0.2 {}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 17 kohm at most with its pfet from 0.4 to 1 V at ss_cold (0.22 us with C_c)} 740 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MSPPB L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -388,7 +388,7 @@ C {lab_pin.sym} 1620 -230 0 1 {name=l976 sig_type=std_logic lab=g2nn}
 C {lab_pin.sym} 1580 -200 0 0 {name=l977 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 1620 -170 0 1 {name=l978 sig_type=std_logic lab=bn_aux}
 C {lab_pin.sym} 1620 -200 0 1 {name=l979 sig_type=std_logic lab=vss}
-T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 1540 -155 0 0 0.2 0.2 {}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 17 kohm at most with its pfet from 0.4 to 1 V at ss_cold (0.22 us with C_c)} 1540 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=MSNNB L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -408,7 +408,7 @@ C {lab_pin.sym} 2020 -230 0 1 {name=l984 sig_type=std_logic lab=g2pn}
 C {lab_pin.sym} 1980 -200 0 0 {name=l985 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 2020 -170 0 1 {name=l986 sig_type=std_logic lab=bpn}
 C {lab_pin.sym} 2020 -200 0 1 {name=l987 sig_type=std_logic lab=vss}
-T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 16 kohm at most with its pfet at ss_cold} 1940 -155 0 0 0.2 0.2 {}
+T {R_g bypass, nfet of a transmission gate: W 2 L 0.5 lvt, 17 kohm at most with its pfet from 0.4 to 1 V at ss_cold (0.22 us with C_c)} 1940 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 100 0 0 {name=MSPNB L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -510,7 +510,7 @@ C {lab_pin.sym} 5820 -1430 0 1 {name=l1000 sig_type=std_logic lab=bpp}
 C {lab_pin.sym} 5780 -1400 0 0 {name=l1001 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 5820 -1370 0 1 {name=l1002 sig_type=std_logic lab=vtl}
 C {lab_pin.sym} 5820 -1400 0 1 {name=l1003 sig_type=std_logic lab=vss}
-T {servo catch, W 8 L 0.5 lvt on vref: takes the tail as the outputs fall, so bpp keeps its 20 uA and M2P its bias (V10)} 5740 -1355 0 0 0.2 0.2 {}
+T {servo catch, W 8 L 0.5 lvt on vref: takes the tail as the outputs fall, so bpp keeps its 20 uA and low outputs cannot weaken M2P} 5740 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6200 -1400 0 0 {name=MXN L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -38,32 +38,37 @@ extracted ones.
 
 | Figure | tt | Limit | Source |
 |---|---|---|---|
-| Conversion gain, 1 GHz LO, 10 MHz IF | 33.74 dB | at least 26 dB | conversion bench, extracted TIA |
+| Conversion gain, 1 GHz LO, 10 MHz IF | 33.73 dB | at least 26 dB | conversion bench, extracted TIA |
 | Conversion gain, 0.5 GHz LO | 33.37 dB | at least 26 dB | conversion bench, extracted TIA |
-| S11, 1 GHz LO | -12.41 dB | at most -8 dB | conversion bench, extracted TIA |
+| S11, 1 GHz LO | -12.44 dB | at most -8 dB | conversion bench, extracted TIA |
 | S11, 0.5 GHz LO | -11.70 dB | at most -8 dB | conversion bench, extracted TIA |
-| Image rejection under mismatch, 1 GHz LO | median 47.3 dB, worst 33.6 dB, 40 of 40 samples at least 30 dB | at least 30 dB in 95% (own row) | short mismatch bench, extracted TIA |
+| Image rejection under mismatch, 1 GHz LO | median 44.5 dB, worst 33.8 dB, 40 of 40 samples at least 30 dB | at least 30 dB in 95% (own row) | short mismatch bench, extracted TIA |
 | Image rejection under mismatch, whole receiver, 1 GHz LO | median 42.6 dB, worst 33.5 dB, 24 of 24 samples | (recorded, `make mismatch`) | conversion bench, extracted TIA |
 | Image rejection with perfect matching, 1 GHz LO | 84.4 dB | at least 30 dB | conversion bench, extracted TIA |
-| Differential output offset I, Q (mean -/+ 3 sigma, 40 samples) | -7.7 to 6.5 mV, -7.8 to 7.9 mV | within 50 mV (own rows) | short mismatch bench, extracted TIA |
-| Power including LO buffers, 1 GHz LO | 18.16 mW | at most 24 mW | conversion bench, extracted TIA |
+| Differential output offset I, Q (mean -/+ 3 sigma, 40 samples) | -9.9 to 9.7 mV, -8.4 to 9.3 mV | within 50 mV (own rows) | short mismatch bench, extracted TIA |
+| Power including LO buffers, 1 GHz LO | 18.18 mW | at most 24 mW | conversion bench, extracted TIA |
 | Output ripple at f_lo, 1 GHz LO (differential peak) | 28.8 mV | none | conversion bench, extracted TIA |
 | RF pin emission at 4 f_lo, 1 GHz LO | -40.0 dBm | none | conversion bench, extracted TIA |
 | RF pin emission at f_lo under mismatch, 1 GHz LO | median -61.6 dBm, worst -55.9 dBm, 24 samples | none | `make mismatch`, conversion bench, extracted TIA |
 | IF bandwidth, 1 GHz LO | 141.8 MHz | at least 50 MHz | bandwidth bench, extracted TIA |
 | In-band peaking | 0 dB | at most 2 dB | bandwidth bench, extracted TIA |
 | Estimated DSB NF, 10 MHz IF | 3.96 dB | at most 6.5 dB | noise bench, extracted TIA |
-| Estimated DSB NF, 1 MHz IF | 5.20 dB | at most 6.5 dB (own row) | noise bench, extracted TIA |
+| Estimated DSB NF, 1 MHz IF | 5.21 dB | at most 6.5 dB (own row) | noise bench, extracted TIA |
 | NF rise with nc_en low | 4.56 dB | at least 2 dB | noise bench, extracted TIA |
 | Neutralising loop margin (NC on, off) | 10.64, 16.20 dB | at least 6 dB | stability bench, extracted TIA |
-| CMFB phase margin (NC on, off) | 85.4, 53.9 deg | at least 45 deg | stability bench, extracted TIA |
-| Operating point within 2% after power-up | 1.07 us | at most 30 us | startup bench, extracted TIA |
-| Settling (ready) time after power-up | 10.05 us | at most 30 us (own row) | startup bench, extracted TIA |
+| CMFB phase margin (NC on, off) | 85.0, 53.7 deg | at least 45 deg | stability bench, extracted TIA |
+| Operating point within 2% after power-up | 3.61 us | at most 30 us | startup bench, extracted TIA |
+| Settling (ready) time after power-up | 10.06 us | at most 30 us (own row) | startup bench, extracted TIA |
 | Settling (ready) time after nc_en rises | 10.08 us | at most 30 us (own row) | enable_edge bench, extracted TIA |
-| Settling (ready) time after a supply loss, worst case | 10.05 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
+| Settling (ready) time after a supply loss, worst case | 10.06 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
 | Model gain against transistors, 0.5 and 1 GHz LO | 0.31, 0.11 dB | at most 1 dB | model bench, model and extracted TIA |
 | Model gain, 0.5 and 1 GHz LO | 33.67, 33.85 dB | at least 26 dB (own row) | model bench, model |
 | Model in-band IIP3, 1 GHz LO | -10.6 dBm | at least -18 dBm (stretch) | model bench, model |
+
+The rows at 0.5 GHz, the bandwidth, the model and the whole-receiver
+mismatch rows were last run before the bypass transmission gates, the offset
+servo's catch pair and the 0.36 Mohm CG gate filter were added (datasheet,
+Section 5.1).
 
 The settling time is the ready time: the later of the operating point within
 2% and the end of the pulse that bypasses the auxiliary gate resistors, which
@@ -73,8 +78,11 @@ samples beside the short bench that CI samples, and gives the ripple and
 emission at every corner (Section 5.4).
 
 The drawn TIA (`signoff run signoff/devmfrx_tia.toml`) is 51,497 um2 with
-3,802 fF of extracted wiring capacitance, passes DRC and LVS, and keeps a
-neutralising loop margin of 8.84 dB at its worst corner on its own.
+3,862 fF of extracted wiring capacitance, passes DRC and LVS, and keeps a
+neutralising loop margin of 8.85 dB at its worst corner on its own. With both
+outputs held at 0 V for 10 us and released, its output common mode and supply
+current are back within 2% in 0.74 us at the worst corner (own row, at most
+10 us).
 
 ## Set-up
 
