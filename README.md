@@ -123,7 +123,7 @@ reads the last `make check` run's values.csv and bandwidth records.
 | spice/devmfrx.spice | Top level with estimated wire loads |
 | layout/ | Magic Tcl script of the I-channel TIA and its PNG view |
 | model/ | Real-number SystemVerilog model and its testbench |
-| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss, short mismatch, the model's block runs, two-tone, NF sweep |
+| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss, short mismatch, output release of the drawn TIA, the model's block runs, two-tone, NF sweep |
 | measure/ | Measurement code run after the benches, and the model bench |
 | tests/ | Tests of the measurement code and of the model, test inputs and planted faults |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
