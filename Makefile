@@ -113,6 +113,47 @@ build/crossings/%.log: netlists
 	    $(if $(call crossing_part,3),--at $(crossing_at)=$(call crossing_part,3)) \
 	    --schematic --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
 
+# ---- start-up matrix, outside CI ---------------------------------------------
+# Every combination of supply ramp, reference delay and nc_en delay, and four
+# single cases, at the four corners with the LO at rest. Results, misses
+# included, are recorded in sweeps/startup_matrix.txt. Each run is a target of
+# its own, so make -j 2 startup-matrix runs two at once. Every run sets t_ramp
+# and t_ref, which the bench's rows vary, so that each target makes one run. A
+# miss makes signoff sim exit 1, so its status is ignored and the table lists
+# the run as a miss instead.
+.PHONY: startup-matrix
+
+MATRIX_CORNERS := tt ss_hot ss_cold ff_cold
+MATRIX_RAMPS   := 20e-9 20e-6 200e-6 1e-3
+MATRIX_REFS    := 0 50e-6 100e-6
+MATRIX_ENABLES := 0 50e-6
+MATRIX_SINGLES := overshoot stall dropout loss_late_ref
+
+matrix_at_overshoot     := --at t_ramp=200e-6 --at t_ref=0 --at overshoot=0.1
+matrix_at_stall         := --at t_ramp=200e-6 --at t_ref=0 --at t_stall=50e-6
+matrix_at_dropout       := --at t_ramp=200e-9 --at t_ref=0 --at t_drop=40e-6
+matrix_at_loss_late_ref := --at t_ramp=200e-9 --at t_ref=50e-6 --at t_loss=10e-6
+
+MATRIX_CASES := $(foreach ramp,$(MATRIX_RAMPS),$(foreach ref,$(MATRIX_REFS), \
+                    $(MATRIX_ENABLES:%=ramp_$(ramp)_ref_$(ref)_en_%))) $(MATRIX_SINGLES)
+MATRIX_LOGS  := $(foreach corner,$(MATRIX_CORNERS),$(MATRIX_CASES:%=build/startup_matrix/%.$(corner).log))
+
+matrix_case   = $(word 1,$(subst ., ,$*))
+matrix_corner = $(word 2,$(subst ., ,$*))
+matrix_word   = $(word $1,$(subst _, ,$(matrix_case)))
+matrix_at     = $(or $(matrix_at_$(matrix_case)),--at t_ramp=$(call matrix_word,2) \
+                    --at t_ref=$(call matrix_word,4) --at t_en=$(call matrix_word,6))
+
+startup-matrix: $(MATRIX_LOGS)
+	$(PYTHON) sweeps/startup_matrix_table.py $(MATRIX_LOGS) > build/startup_matrix/startup_matrix.txt
+	mv build/startup_matrix/startup_matrix.txt sweeps/startup_matrix.txt
+	@sed -n '/^## Misses/,$$p' sweeps/startup_matrix.txt
+
+build/startup_matrix/%.log: netlists
+	@mkdir -p build/startup_matrix
+	signoff sim signoff/devmfrx.toml startup --corner $(matrix_corner) $(matrix_at) \
+	    --schematic -j 1 --out build/startup_matrix/$* > $@ 2>&1 || true
+
 # ---- whole-receiver mismatch samples, outside CI ----------------------------
 # Conversion runs at tt and 1 GHz with the extracted TIA, set beside the short
 # mismatch bench that CI samples. The conversion record ends 252 ns after the

@@ -16,7 +16,7 @@
 vsup     vdd     0   {vdd}
 vsuplo   vddlo   0   {vdd}
 vsupref  vref    0   {vdd}
-iref     vref    ibias   20u
+iref     vref    ref_in  20u
 ven      en_src  0   dc {vdd} pwl(0 0 {t_edge} 0 {t_edge + 5n} {vdd})
 
 * ---- record: twice the 30 us limit after the edge ---------------------------

@@ -101,9 +101,11 @@ xrep     rep_s vddlo rep_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=30
 .csparam fif_value = {f_if}
 .csparam t_stop    = {12 * t_lo}
 .csparam t_start   = {4 * t_lo}
+.csparam supply_value = {vdd}
 
 .save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(bb_0) v(bb_180)
 + v(sig_0) v(sig_180) v(sig_90) v(sig_270) v(g_0) v(g_90) v(g_180) v(g_270)
++ v(settle)
 
 .control
 set wr_singlescale
@@ -117,6 +119,10 @@ let off_q = v(bbq_p) - v(bbq_n)
 let v_bb  = (v(bb_0) + v(bb_180)) / 2
 wrdata mismatch_op.dat off_i off_q v_bb
 set bb_value = $&v_bb
+
+* A detector offset beyond its window would hold the bypass on.
+let settle_low = v(settle) lt supply_value / 2
+echo settle_low = $&settle_low
 
 * ---- TIA gains at the IF ------------------------------------------------------
 ac lin 1 $&fif_value $&fif_value

@@ -30,11 +30,13 @@ let nf_on      = 10*log10(out_total/out_source) + 10*log10(pi^2/8)
 let nf_db              = nf_on[1]
 let nf_within_7db      = nf_on[1] le 7
 let nf_1mhz_db         = nf_on[0]
+let nf_1mhz_within_6p5db = nf_on[0] le 6.5
 set nf_on_db = "$&nf_db"
 
 echo nf_db = $&nf_db
 echo nf_within_7db = $&nf_within_7db
 echo nf_1mhz_db = $&nf_1mhz_db
+echo nf_1mhz_within_6p5db = $&nf_1mhz_within_6p5db
 
 * ---- gain droop at low IF --------------------------------------------------
 ac dec 1 1meg 10meg

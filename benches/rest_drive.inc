@@ -4,10 +4,14 @@
 
 .include $ROOT/spice/devmfrx.spice
 
-* The deck gives vsup, vsuplo, vsupref, iref and ven their waveforms.
+* The deck gives vsup, vsuplo, vsupref, the reference current into ref_in and
+* en_src their waveforms.
 
 * ---- reference and enable source impedances ---------------------------------
+* The sense source carries the reference current alone, so its arrival can be
+* timed apart from the 1 Mohm path.
 rref     vref    ibias   1meg
+vrefsense ref_in ibias   0
 ren      en_src  nc_en   1k
 
 * ---- LO at rest, RF source idle ---------------------------------------------

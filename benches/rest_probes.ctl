@@ -4,11 +4,12 @@
 * ============================================================================
 
 * Signals named m_ are held to 2% of the operating point; the rest time the
-* event and the bypass pulse.
+* events and the bypass pulse.
 
 let vsup     = v(vdd)
 let ven      = v(nc_en)
 let vsettle  = v(xdut.settle)
+let iref     = i(vrefsense)
 let m_idd    = -i(vsup) - i(vsuplo) - i(vsupref)
 let m_ocm_i  = (v(bbi_p) + v(bbi_n)) / 2
 let m_ocm_q  = (v(bbq_p) + v(bbq_n)) / 2
@@ -25,4 +26,4 @@ let m_g2pp_q = v(xdut.xtiaq.g2pp)
 let m_g2nn_q = v(xdut.xtiaq.g2nn)
 let m_g2pn_q = v(xdut.xtiaq.g2pn)
 
-set probes = ( vsup ven vsettle m_idd m_ocm_i m_ocm_q m_bb0 m_bb90 m_bb180 m_bb270 m_g2np_i m_g2pp_i m_g2nn_i m_g2pn_i m_g2np_q m_g2pp_q m_g2nn_q m_g2pn_q )
+set probes = ( vsup ven vsettle iref m_idd m_ocm_i m_ocm_q m_bb0 m_bb90 m_bb180 m_bb270 m_g2np_i m_g2pp_i m_g2nn_i m_g2pn_i m_g2np_q m_g2pp_q m_g2nn_q m_g2pn_q )

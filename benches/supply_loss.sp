@@ -23,7 +23,7 @@
 vsup     vdd     0   dc {vdd} pwl(0 {vdd} {t_fall} {vdd} {t_low} {loss_level} {t_rise} {loss_level} {t_back} {vdd})
 vsuplo   vddlo   0   dc {vdd} pwl(0 {vdd} {t_fall} {vdd} {t_low} {loss_level} {t_rise} {loss_level} {t_back} {vdd})
 vsupref  vref    0   {vdd}
-iref     vref    ibias   20u
+iref     vref    ref_in  20u
 ven      en_src  0   {vdd}
 
 * ---- record: twice the 30 us limit after the return -------------------------

@@ -25,7 +25,8 @@ EXPECTED = {
                    "emission_3flo_dbm", "emission_4flo_dbm", "offset_i_mv", "offset_q_mv"],
     "bandwidth": ["bw_mhz", "peaking_db", "gain_10mhz_db"],
     "stability": ["tia_gain_margin_db"] * 2 + ["cmfb_phase_margin_deg"] * 2,
-    "startup": ["settle_ns", "ready_ns", "op_supply_ma"],
+    "startup": ["settle_ns", "ready_ns", "op_supply_ma", "por_release_us", "ready_last_ns",
+                "ocm_min_v", "idd_max_ma"],
 }
 
 
@@ -39,7 +40,8 @@ def start(name, arguments, signoff_dir, home):
     environment["HOME"] = str(home)
     if signoff_dir is not None:
         environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.Popen([sys.executable, str(MEASURE / f"{name}.py"), *map(str, arguments)],
+    command = [sys.executable, str(MEASURE / "post.py")] + ([name] if name else [])
+    return subprocess.Popen([*command, *map(str, arguments)],
                             cwd=ROOT, env=environment, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE)
 
@@ -76,6 +78,8 @@ def results(module_dat, tmp_path_factory):
     plan["garbled"] = ("conversion", [], garbled)
     plan["undecided"] = ("bandwidth", [], flat)
     plan["extra"] = ("conversion", [nominal / "conversion.dat", "extra"], None)
+    plan["no_bench"] = (None, [], nominal)
+    plan["unknown_bench"] = ("coupling", [], nominal)
 
     running = {key: start(*how, home) for key, how in plan.items()}
     finished = {}
@@ -144,3 +148,11 @@ def test_undecided_result_prints_no_figure(results):
 
 def test_extra_argument_is_refused(results):
     assert_one_line_failure(results["extra"], "too many arguments")
+
+
+def test_bench_name_is_required(results):
+    assert_one_line_failure(results["no_bench"], "no bench is not a bench with measurements")
+
+
+def test_unknown_bench_is_refused(results):
+    assert_one_line_failure(results["unknown_bench"], "'coupling' is not a bench with measurements")

@@ -225,7 +225,7 @@ def test_dead_tia(dat):
 # ---- command line ---------------------------------------------------------------
 
 def run_cli(folder):
-    return subprocess.run([sys.executable, str(MEASURE / "mismatch.py"),
+    return subprocess.run([sys.executable, str(MEASURE / "post.py"), "mismatch",
                            *(str(folder / name) for name in FILES)],
                           cwd=ROOT, text=True, capture_output=True)
 

@@ -262,7 +262,7 @@ def test_loss_garbled_record(dat):
 
 def run_script(name, folder):
     environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(MEASURE / f"{name}.py")], cwd=ROOT,
+    return subprocess.run([sys.executable, str(MEASURE / "post.py"), name], cwd=ROOT,
                           env=environment, text=True, capture_output=True)
 
 

@@ -5,13 +5,16 @@
 import numpy as np
 import pytest
 
+from conftest import garble
 from devmfrx_meas import MeasureError, read_table
 from devmfrx_meas import startup
 
 STEP = 20e-9
 SUPPLY = 1.8
 RAMP = 200e-9
-OP = {"m_cm": 0.9, "vsup": SUPPLY, "m_bb0": 0.45, "m_gate": 1.1, "m_idd": 2.5e-3}
+REFERENCE = 20e-6
+OP = {"m_ocm_i": 0.9, "m_ocm_q": 0.9, "vsup": SUPPLY, "ven": SUPPLY, "iref": REFERENCE,
+      "m_bb0": 0.45, "m_gate": 1.1, "m_idd": 2.5e-3}
 
 
 def rising(time, final, start, tau):
@@ -39,8 +42,11 @@ def transient(dat, duration=80e-6, tau_cm=3e-6, tau_bb=1e-6, ramp_to=SUPPLY,
     columns = {
         "time": time,
         "vsup": ramp_to * np.clip(time / RAMP, 0, 1),
+        "ven": ramp_to * np.clip(time / RAMP, 0, 1),
+        "iref": REFERENCE * np.clip(time / RAMP, 0, 1),
         "vsettle": pulse(time, settle_at),
-        "m_cm": rising(time, 1.003 * OP["m_cm"], 100e-9, tau_cm),
+        "m_ocm_i": rising(time, 1.003 * OP["m_ocm_i"], 100e-9, tau_cm),
+        "m_ocm_q": rising(time, OP["m_ocm_q"], 100e-9, 0.5 * tau_cm),
         "m_bb0": rising(time, OP["m_bb0"], 150e-9, tau_bb),
         "m_gate": falling(time, OP["m_gate"], 200e-9, 0.5e-6),
         "m_idd": rising(time, OP["m_idd"], 50e-9, 0.2e-6),
@@ -161,3 +167,133 @@ def test_supply_current_column_missing(dat):
 def test_supply_that_never_reaches_90_percent(dat):
     with pytest.raises(MeasureError, match="vsup never reaches 90%"):
         figures(dat, ramp_to=1.5)
+
+
+# ---- ready time from the last event ---------------------------------------------
+# The reference arrives 30 us late unless a test says otherwise: it rises over
+# 200 ns from ref_at and is within 1% of 20 uA 198 ns later.
+
+LATE = 30e-6
+
+
+def kick(time, name, at, depth, tau):
+    """A monitored signal at its operating point that jumps to depth at a time and decays back."""
+    final = OP[name]
+    elapsed = np.clip(time - at, 0, None)
+    return np.where(time < at - STEP / 2, final, final + (depth - final) * np.exp(-elapsed / tau))
+
+
+def late_record(dat, ref_at=LATE, supply_ramp=RAMP, en_at=0.0, duration=100e-6,
+                settle_at=((100e-9, 8e-6), (30.1e-6, 40e-6)), kicks=()):
+    time = np.arange(round(duration / STEP) + 1) * STEP
+    supply = SUPPLY * np.clip(time / supply_ramp, 0, 1)
+    enable = np.clip((time - en_at) / RAMP, 0, 1) if en_at else 1.0
+    columns = {
+        "vsup": supply,
+        "ven": supply * enable,
+        "iref": REFERENCE * np.clip((time - ref_at) / RAMP, 0, 1),
+        "m_bb0": rising(time, OP["m_bb0"], supply_ramp, 0.2e-6),
+    }
+    for name in ("m_ocm_i", "m_ocm_q", "m_gate", "m_idd"):
+        columns[name] = np.full_like(time, OP[name])
+
+    # kicks of one signal combine by their larger excursion
+    for name, at, depth, tau in kicks:
+        pick = np.minimum if depth < OP[name] else np.maximum
+        columns[name] = pick(columns[name], kick(time, name, at, depth, tau))
+    return transient(dat, duration=duration, settle_at=settle_at, **columns)
+
+
+def late_figures(dat, **options):
+    return dict(startup.measure(read_table(late_record(dat, **options)),
+                                read_table(operating_point(dat))))
+
+
+CM_DIP = ("m_ocm_i", 30.2e-6, 0.45, 2e-6)
+
+
+def test_ready_from_the_reference_when_the_pulse_ends_last(dat):
+    result = late_figures(dat, kicks=[CM_DIP])
+    assert result["ready_last_ns"] == pytest.approx(40e3 - 30198, abs=1.0)
+
+
+def test_ready_from_the_reference_when_settling_ends_last(dat):
+    # m_ocm_i is back within 2% 2 us * ln 25 after its dip at 30.2 us
+    result = late_figures(dat, kicks=[CM_DIP], settle_at=((100e-9, 8e-6), (30.1e-6, 33e-6)))
+    assert result["ready_last_ns"] == pytest.approx(30200 + 2e3 * np.log(25) - 30198, abs=1.0)
+
+
+@pytest.mark.parametrize("ref_at, supply_ramp, start", [
+    (LATE, RAMP, LATE + 0.99 * RAMP),
+    (0.0, LATE, 0.99 * LATE),
+])
+def test_ready_counts_from_the_later_of_supply_and_reference(dat, ref_at, supply_ramp, start):
+    result = late_figures(dat, ref_at=ref_at, supply_ramp=supply_ramp)
+    assert result["ready_last_ns"] == pytest.approx((40e-6 - start) * 1e9, abs=1.0)
+
+
+def test_ready_counts_from_a_late_enable(dat):
+    # nc_en crosses half supply half way through its 200 ns rise
+    result = late_figures(dat, ref_at=0.0, en_at=LATE)
+    assert result["ready_last_ns"] == pytest.approx((40e-6 - LATE - 0.5 * RAMP) * 1e9, abs=1.0)
+
+
+def test_ready_of_a_receiver_settled_at_the_event_is_zero(dat):
+    result = late_figures(dat, settle_at=((100e-9, 8e-6),))
+    assert result["ready_last_ns"] == 0.0
+
+
+def test_bypass_release_reads_the_last_pulse(dat):
+    assert late_figures(dat)["por_release_us"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_bypass_release_without_a_pulse_fails(dat):
+    with pytest.raises(MeasureError, match="vsettle never falls through half the supply"):
+        late_figures(dat, settle_at=())
+
+
+@pytest.mark.parametrize("first, second", [("m_ocm_i", "m_ocm_q"), ("m_ocm_q", "m_ocm_i")])
+def test_lowest_common_mode_after_the_bypass_ends(dat, first, second):
+    # the deep dip falls inside the pulse and is not counted
+    kicks = [(first, 31e-6, 0.1, 0.5e-6), (second, 42e-6, 0.6, 0.5e-6)]
+    assert late_figures(dat, kicks=kicks)["ocm_min_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_lowest_common_mode_without_a_pulse_counts_from_the_event(dat):
+    kicks = [("m_ocm_q", 30.4e-6, 0.3, 0.5e-6)]
+    result = late_figures(dat, kicks=kicks, settle_at=((100e-9, 8e-6),))
+    assert result["ocm_min_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("early, late", [(7.5e-3, 3.75e-3), (3.75e-3, 7.5e-3)])
+def test_largest_supply_current_after_the_last_event(dat, early, late):
+    kicks = [("m_idd", 1e-6, early, 1e-6), ("m_idd", 31e-6, late, 1e-6)]
+    assert late_figures(dat, kicks=kicks)["idd_max_ma"] == pytest.approx(late * 1e3, rel=1e-9)
+
+
+def test_record_shorter_than_60_us_after_the_last_event(dat):
+    with pytest.raises(MeasureError, match="after the last event, shorter than 60 us"):
+        late_figures(dat, duration=85e-6)
+
+
+def test_reference_that_never_arrives(dat):
+    with pytest.raises(MeasureError, match="iref is still 0 at the last sample, outside 1%"):
+        late_figures(dat, ref_at=200e-6)
+
+
+def test_reference_column_missing(dat):
+    path = late_record(dat)
+    path.write_text(path.read_text().replace("iref", "ibia"))
+    with pytest.raises(MeasureError, match="column 'iref' is missing"):
+        startup.measure(read_table(path), read_table(operating_point(dat)))
+
+
+def test_reference_of_zero_at_the_operating_point(dat):
+    with pytest.raises(MeasureError, match="'iref' is exactly 0 at the operating point"):
+        startup.measure(read_table(late_record(dat)), read_table(operating_point(dat, iref=0.0)))
+
+
+def test_garbled_record(dat):
+    path = garble(late_record(dat), 40)
+    with pytest.raises(MeasureError, match="line 41 holds non-numeric token"):
+        startup.measure(read_table(path), read_table(operating_point(dat)))

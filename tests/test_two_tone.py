@@ -266,7 +266,8 @@ def run_script(arguments, signoff_dir=None):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if signoff_dir is not None:
         environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, str(MEASURE / "two_tone.py"), *map(str, arguments)],
+    return subprocess.run([sys.executable, str(MEASURE / "post.py"), "two_tone",
+                           *map(str, arguments)],
                           cwd=ROOT, env=environment, text=True, capture_output=True, timeout=60)
 
 

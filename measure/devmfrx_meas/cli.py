@@ -1,5 +1,5 @@
 # =============================================================================
-# cli.py: common command line of the measurement scripts
+# cli.py: command line of the post-processing entry point
 # =============================================================================
 
 import importlib
@@ -9,6 +9,18 @@ import sys
 from pathlib import Path
 
 from .errors import MeasureError
+
+DATA_FILES = {
+    "conversion":  ["conversion.dat"],
+    "bandwidth":   ["bandwidth.dat"],
+    "stability":   ["stability.dat"],
+    "startup":     ["startup.dat", "startup_op.dat"],
+    "enable_edge": ["enable_edge.dat", "enable_edge_op.dat"],
+    "supply_loss": ["supply_loss.dat", "supply_loss_op.dat"],
+    "supply_step": ["supply_step.dat", "supply_step_held_op.dat", "supply_step_op.dat"],
+    "mismatch":    ["mismatch_op.dat", "mismatch_ac.dat", "mismatch_lo.dat"],
+    "two_tone":    ["two_tone.dat"],
+}
 
 
 def data_paths(arguments, file_names):
@@ -68,3 +80,14 @@ def run(bench, file_names, arguments=None):
         return measurement.measure(*tables)
 
     return report(bench, compute)
+
+
+def main(arguments=None):
+    """Measure the bench named by the first argument. Returns the exit code."""
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if not arguments or arguments[0] not in DATA_FILES:
+        given = f"'{arguments[0]}'" if arguments else "no bench"
+        print(f"post: {given} is not a bench with measurements; "
+              f"expected one of {', '.join(DATA_FILES)}", file=sys.stderr)
+        return 1
+    return run(arguments[0], DATA_FILES[arguments[0]], arguments[1:])

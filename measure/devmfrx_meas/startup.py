@@ -4,13 +4,18 @@
 
 import numpy as np
 
+from .datafile import Table
 from .errors import MeasureError
 
 BAND = 0.02
+EVENT_BAND = 0.01
 SUPPLY_FRACTION = 0.9
+ENABLE_FRACTION = 0.5
 MINIMUM_RECORD_S = 60e-6
 PREFIX = "m_"
 PULSE = "vsettle"
+REFERENCE = "iref"
+OUTPUT_CM = ("m_ocm_i", "m_ocm_q")
 
 
 def operating_point(table):
@@ -42,14 +47,14 @@ def arrival_time(time, signal, final, fraction, name):
     return crossing(time, signal, k, level)
 
 
-def last_excursion(time, signal, final, name):
+def last_excursion(time, signal, final, name, band=BAND):
     """Last time a signal is outside its band, or None if it never leaves."""
-    limit = BAND * abs(final)
+    limit = band * abs(final)
     outside = np.abs(signal - final) > limit
     if outside[-1]:
         raise MeasureError(
-            f"{name} is still {signal[-1]:.6g} at the last sample, outside 2% of {final:.6g}, "
-            f"so settling is undecided")
+            f"{name} is still {signal[-1]:.6g} at the last sample, outside {100 * band:g}% "
+            f"of {final:.6g}, so settling is undecided")
     flagged = np.flatnonzero(outside)
     if flagged.size == 0:
         return None
@@ -150,10 +155,101 @@ def recovery(table, op_table, edge, fraction):
     ]
 
 
+# ---- ready time from the last event -----------------------------------------
+
+def segment(table, begin, end):
+    """Rows of a table from time begin up to, not including, time end."""
+    time = table.column("time")
+    rows = (time >= begin) & (time < end)
+    if rows.sum() < 2:
+        raise MeasureError(
+            f"{table.path.name}: fewer than two samples from {begin * 1e6:.4g} "
+            f"to {end * 1e6:.4g} us")
+    return Table(table.path, table.names, table.data[rows])
+
+
+def enable_rise(time, signal, final):
+    """Last rise of nc_en through half its final value, None if it never falls below."""
+    if not np.any(signal < ENABLE_FRACTION * final):
+        return None
+    return arrival_time(time, signal, final, ENABLE_FRACTION, "ven")
+
+
+def event_times(table, point):
+    """Arrival of the supply and the reference within 1% of their final values, and of nc_en.
+
+    An input that stays at its final value throughout has no event.
+    """
+    time = table.column("time")
+    for name in ("vsup", REFERENCE, "ven"):
+        if name not in point:
+            raise MeasureError(f"column '{name}' is missing from the operating point")
+        if point[name] == 0:
+            raise MeasureError(f"'{name}' is exactly 0 at the operating point, "
+                               f"so its arrival cannot be judged")
+    events = {
+        "vsup": last_excursion(time, table.column("vsup"), point["vsup"], "vsup", EVENT_BAND),
+        REFERENCE: last_excursion(time, table.column(REFERENCE), point[REFERENCE],
+                                  REFERENCE, EVENT_BAND),
+        "ven": enable_rise(time, table.column("ven"), point["ven"]),
+    }
+    return {name: moment for name, moment in events.items() if moment is not None}
+
+
+def last_event_figures(table, point):
+    """Ready time from the last event, lowest output CM after the bypass, largest supply current.
+
+    The ready time runs from the last event to the later of every monitored
+    signal within 2% of the operating point and the last end of the bypass
+    pulse. The output common mode is read from the last end of the pulse, or
+    from the last event where no pulse ended.
+    """
+    time = table.column("time")
+    table.time_step()
+    events = event_times(table, point)
+    if not events:
+        raise MeasureError(f"{table.path.name}: no supply, reference or nc_en event in the record")
+    start = max(events.values())
+    if time[-1] - start < MINIMUM_RECORD_S:
+        raise MeasureError(
+            f"{table.path.name}: record lasts {(time[-1] - start) * 1e6:.4g} us after the "
+            f"last event, shorter than {MINIMUM_RECORD_S * 1e6:g} us, so settling is undecided")
+
+    monitored = [name for name in table.names if name.startswith(PREFIX)]
+    for name in ("m_idd",) + OUTPUT_CM:
+        if name not in monitored:
+            raise MeasureError(f"{table.path.name}: column '{name}' is missing")
+    for name in monitored:
+        if name not in point:
+            raise MeasureError(f"column '{name}' is missing from the operating point")
+    excursions = [last_excursion(time, table.column(name), point[name], name)
+                  for name in monitored]
+    _, falls = pulse_edges(table)
+    ready = max([start] + [value for value in excursions if value is not None] + falls)
+
+    quiet = time >= (falls[-1] if falls else start)
+    common_mode = np.minimum(*(table.column(name) for name in OUTPUT_CM))
+    return [
+        ("ready_last_ns", (ready - start) * 1e9),
+        ("ocm_min_v", float(common_mode[quiet].min())),
+        ("idd_max_ma", float(table.column("m_idd")[time >= start].max()) * 1e3),
+    ]
+
+
+def bypass_release_us(table):
+    """End of the last bypass pulse, in us from the start of the record."""
+    _, falls = pulse_edges(table)
+    if not falls:
+        raise MeasureError(f"{PULSE} never falls through half the supply, so the bypass has no end")
+    return (falls[-1] - table.column("time")[0]) * 1e6
+
+
 def measure(table, op_table):
     start, settle_ns, point = settling(table, op_table)
     return [
         ("settle_ns", settle_ns),
         ("ready_ns", ready_ns(table, start, settle_ns)),
         ("op_supply_ma", point["m_idd"] * 1e3),
+        ("por_release_us", bypass_release_us(table)),
+        *last_event_figures(table, point),
     ]

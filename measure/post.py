@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# conversion.py: conversion gain, S11, image rejection and LO timing
+# post.py: figures of one bench from its data files
 # =============================================================================
 
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devmfrx_meas.cli import run  # noqa: E402
+from devmfrx_meas.cli import main  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(run("conversion", ["conversion.dat"]))
+    sys.exit(main())
