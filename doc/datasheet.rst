@@ -872,7 +872,9 @@ output. A filter with its corner near 0.2 MHz cures the spread (worst 5.1 dB
 at ss_cold, 6.4 dB at ss_hot), but both versions tried slowed the CG bias at
 power-up enough to hold the outputs low at ss_cold, a start-up state of the
 offset servo (design review, cases V9 and V10), so the receiver keeps the
-10 kohm filter for now. No row holds the 1 MHz NF under mismatch.
+10 kohm filter for now. The row low_if_nf_mismatch holds the 1 MHz NF to
+6.5 dB in 95% of the 40 samples at every corner, which the figures above miss
+at ss_hot.
 
 The estimated NF against IF is plotted below with cancellation on and off
 (``make nf-sweep``, the noise bench's source and formula at 10 points per
@@ -947,6 +949,43 @@ case, the operating point returns within 5.79 us of the supply returning to
 the receiver is ready 8.34 to 11.86 us after it (row supply_loss_settling). A supply
 return faster than about 50 ns, which would leave the detector too little
 time to empty the capacitor, was not run.
+
+The start-up bench takes the shape of the supplies and the arrival of the
+reference as parameters, and its default is the 200 ns case above. The
+project's own rows run it with every supply, ibias and nc_en ramped from 0 in
+200 us (row slow_ramp_ready), and with ibias arriving 50 us after supplies
+that rise in 20 ns (row late_reference_ready). The supply-step bench moves
+vdd, vddlo and the reference's supply by 0.18 V in 1 us within the supply
+range (down from 1.8 and 1.98 V, up from 1.62 V), holds them for 62 us and
+moves them back, with an operating point at each level (rows
+supply_step_ready and supply_step_back_ready). These four rows hold the ready
+time to 30 us counted from the last event, which is the supply coming within
+1% of its final value, ibias coming within 1% of its own, or nc_en rising
+through half supply. The output common mode follows vdd/2 and the pfet gate
+biases follow vdd, so neither can settle before the supply does. Each run
+also prints the lowest output common mode after the bypass ends and the
+largest supply current after the last event.
+
+``make startup-matrix`` runs the start-up bench at the four corners on the
+schematic, outside CI, for supply ramps of 20 ns, 20 us, 200 us and 1 ms, the
+reference 0, 50 or 100 us late and nc_en with the supplies or 50 us late in
+every combination, and for four single cases: a 10% overshoot that decays in
+20 us, a 200 us ramp that stalls for 50 us at 1.2 V, a 10 us reference
+dropout and a 10 us supply loss while the reference is still 50 us away. A
+late reference rises in 200 ns. sweeps/startup_matrix.txt lists each run's
+ready time, lowest output common mode and largest supply current, and lists
+as misses every run ready later than 30 us, every output common mode below
+0.3 V and every run that gave no figures.
+
+The bypass must stay off in operation. The strong-signal bench drives the
+bias block and one TIA from the mixer's on-state source with a 10 MHz tone at
+the output's 1 dB compression level, and with the baseband image of a
+-20 dBm blocker 150 MHz from a 1 GHz LO, each for 16 us after 8 us of rest,
+and holds the peak of settle to 100 mV (row bypass_off_in_operation). The
+derivation of both levels is given in the deck. Under mismatch the short
+mismatch bench prints whether settle is low at its operating point, because
+a movement detector whose offset exceeds its window would hold the bypass on
+(row bypass_off_mismatch, 95% of 40 samples at tt).
 
 8. Layout
 ---------

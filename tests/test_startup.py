@@ -259,6 +259,15 @@ def test_lowest_common_mode_after_the_bypass_ends(dat, first, second):
     assert late_figures(dat, kicks=kicks)["ocm_min_v"] == pytest.approx(0.6, abs=1e-3)
 
 
+def test_lowest_common_mode_counts_from_the_supply_after_an_early_pulse(dat):
+    # the pulse ends at 8 us while the supply ramps to 30 us; the dip at
+    # 12 us is on the ramp and is not counted
+    kicks = [("m_ocm_i", 12e-6, 0.1, 0.5e-6), ("m_ocm_q", 32e-6, 0.5, 0.5e-6)]
+    result = late_figures(dat, ref_at=0.0, supply_ramp=LATE, kicks=kicks,
+                          settle_at=((100e-9, 8e-6),))
+    assert result["ocm_min_v"] == pytest.approx(0.5, abs=1e-3)
+
+
 def test_lowest_common_mode_without_a_pulse_counts_from_the_event(dat):
     kicks = [("m_ocm_q", 30.4e-6, 0.3, 0.5e-6)]
     result = late_figures(dat, kicks=kicks, settle_at=((100e-9, 8e-6),))

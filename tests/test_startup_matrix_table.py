@@ -79,9 +79,21 @@ def test_failed_run_is_a_miss():
     table = format_table([("failed.log", FAILED), ("met.log", MET)])
     assert line_of(table, "ff_cold").split()[-1] == "failed"
     assert misses(table) == [
-        "ff_cold t_ramp=0.0002 t_ref=0: failed: the post of bench startup exited with 1: "
-        "startup: m_idd is still 0.0094953 at the last sample, outside 2% of 0.0082133, so "
-        "settling is undecided; see run/post.log"]
+        "ff_cold t_ramp=0.0002 t_ref=0: failed: m_idd is still 0.0094953 at the last sample, "
+        "outside 2% of 0.0082133, so settling is undecided"]
+
+
+def test_failure_of_another_kind_keeps_its_message():
+    text = "startup tt t_ramp=0.0002 t_ref=0.0: ngspice: Error: no such vector vsup; see run.log\n"
+    assert misses(format_table([("ngspice.log", text)])) == [
+        "tt t_ramp=0.0002 t_ref=0: failed: ngspice: Error: no such vector vsup"]
+
+
+def test_case_leads_with_ramp_reference_and_enable():
+    text = MET.replace("startup tt t_ramp=0.0002 t_ref=0.0:",
+                       "startup tt overshoot=0.1 t_en=5e-05 t_ramp=0.0002 t_ref=0.0:")
+    line = line_of(format_table([("order.log", text)]), "tt")
+    assert line.split()[1:5] == ["t_ramp=0.0002", "t_ref=0", "t_en=5e-05", "overshoot=0.1"]
 
 
 def test_log_without_a_result_is_a_miss():

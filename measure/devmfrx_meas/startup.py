@@ -201,8 +201,9 @@ def last_event_figures(table, point):
 
     The ready time runs from the last event to the later of every monitored
     signal within 2% of the operating point and the last end of the bypass
-    pulse. The output common mode is read from the last end of the pulse, or
-    from the last event where no pulse ended.
+    pulse. The output common mode is read from the later of the last end of
+    the pulse and the supply's arrival, since it follows the supply while that
+    still rises, or from the last event where no pulse ended.
     """
     time = table.column("time")
     table.time_step()
@@ -227,7 +228,8 @@ def last_event_figures(table, point):
     _, falls = pulse_edges(table)
     ready = max([start] + [value for value in excursions if value is not None] + falls)
 
-    quiet = time >= (falls[-1] if falls else start)
+    supply_up = events.get("vsup", time[0])
+    quiet = time >= (max(falls[-1], supply_up) if falls else start)
     common_mode = np.minimum(*(table.column(name) for name in OUTPUT_CM))
     return [
         ("ready_last_ns", (ready - start) * 1e9),

@@ -101,10 +101,11 @@ make check
 `signoff` judges what the project builds, and only the last line SIGNOFF PASS
 is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row and part of the specification not met
-or not built yet; it is empty now. `make crossings`, `make schematic-run`,
-`make mismatch`, `make noise-shares`, `make nf-sweep`, `make iip3`, `make ntr-sweep`,
-`make layout-png`, `make model-lint` and `make plots` are longer or optional
-runs outside CI; their results are recorded in sweeps/ and doc/. `make plots`
+or not built yet; it is empty now. `make crossings`, `make startup-matrix`,
+`make schematic-run`, `make mismatch`, `make noise-shares`, `make nf-sweep`,
+`make iip3`, `make ntr-sweep`, `make layout-png`, `make model-lint` and
+`make plots` are longer or optional runs outside CI; their results are
+recorded in sweeps/ and doc/. `make plots`
 reads the last `make check` run's values.csv and bandwidth records.
 
 ## Contents
@@ -115,9 +116,9 @@ reads the last `make check` run's values.csv and bandwidth records.
 | spice/devmfrx.spice | Top level with estimated wire loads |
 | layout/ | Magic Tcl script of the I-channel TIA and its PNG view |
 | model/ | Real-number SystemVerilog model and its testbench |
-| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up, enable edge, supply loss, short mismatch, the model's block runs, two-tone, NF sweep |
-| measure/ | Measurement code run after the benches, and the model bench |
+| benches/ | ngspice decks: conversion, bandwidth, noise, stability, start-up in any order, supply step, strong signals, enable edge, supply loss, short mismatch, the model's block runs, two-tone, NF sweep |
+| measure/ | Measurement code run after the benches (measure/post.py BENCH), and the model bench |
 | tests/ | Tests of the measurement code and of the model, test inputs and planted faults |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
-| sweeps/ | Runs outside CI and their records: crossings, C_ntr sweep, noise shares, two-tone IIP3, whole-receiver mismatch; the CPU table of a CI run |
+| sweeps/ | Runs outside CI and their records: crossings, start-up matrix, C_ntr sweep, noise shares, two-tone IIP3, whole-receiver mismatch; the CPU table of a CI run |
 | doc/ | Datasheet, design review, design failures, plots |
