@@ -8,18 +8,18 @@
 .param signal_case = 1
 .param nc_on       = 1
 
-* The 1 dB compression levels are the source EMF a side at which this bench's
-* 10 MHz gain falls 1 dB, from stepped-level runs: 38 mV at ss_hot, 42 mV at
-* ss_cold, 45 mV at tt and 58 mV at ff_cold. They are keyed by the corner's
-* supply, since the level follows it.
+* The 1 dB compression level is the source EMF a side at which this bench's
+* 10 MHz gain falls 1 dB. Stepped-level runs on the schematic TIA gave 38 mV
+* at ss_hot, 42 mV at ss_cold, 45 mV at tt and 58 mV at ff_cold, so the level
+* is keyed by the corner's supply, with 40 mV at 1.62 V.
 .param v_tone      = {vdd < 1.7 ? 40e-3 : (vdd < 1.9 ? 45e-3 : 58e-3)}
 
 * The receiver's gain from the RF pin to the I output at 10 MHz (33.74 dB at
 * tt) is 9.75 dB above this bench's gain from its differential EMF (23.99 dB),
 * so the 31.6 mV that -20 dBm gives at a matched pin is 97 mV of differential
-* EMF, 48.5 mV a side. It is raised 1 dB to 55 mV because this source's C_N
-* and 4 R_s take the 150 MHz image 4.5 dB below its 10 MHz gain, against 3 dB
-* at 141.8 MHz for the receiver. They then set its level at the TIA input.
+* EMF, 48.5 mV a side. The source's own 4 R_s and C_N then set the image's
+* level at the TIA input. They take the 150 MHz image 4.5 dB below the 10 MHz
+* gain, against 3 dB at 141.8 MHz for the receiver, so the EMF is raised 1 dB.
 .param v_blocker   = 55e-3
 
 .param f_signal    = {signal_case == 1 ? 10e6 : 150e6}
@@ -29,7 +29,7 @@
 * The signal starts after the bypass control has left the state in which the
 * operating point puts it, and lasts three time constants of the movement
 * detector's 5 us copy. The step is at most a 40th of the tone's period and a
-* 10th of the blocker's, which keeps the blocker's run near two CPU-minutes.
+* 10th of the blocker's, which keeps the blocker's run under two CPU-minutes.
 .param t_quiet     = 8u
 .param t_signal    = 16u
 .param t_stop      = {t_quiet + t_signal}
