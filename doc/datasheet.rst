@@ -881,9 +881,9 @@ above it), which leaves 1 MHz untouched. The bypass switches add nothing
 measurable when off: removing them moves the 1 MHz NF by 0.0005 dB at tt and
 ss_hot (schematic).
 
-The low-IF rows are nominal, and the 1 MHz NF is checked under mismatch as
-well. The noise bench's 40 mismatch samples at each corner (extracted TIA)
-are listed below.
+The low-IF rows are nominal, and the row low_if_nf_mismatch holds the 1 MHz
+NF to 6.5 dB in 95% of 40 mismatch samples at every corner. The noise bench's
+40 mismatch samples at each corner (extracted TIA) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1030,6 +1030,43 @@ case, the operating point returns within 4.07 us of the supply returning to
 supply_loss_settling). A supply
 return faster than about 50 ns, which would leave the detector too little
 time to empty the capacitor, was not run.
+
+The start-up bench takes the shape of the supplies and the arrival of the
+reference as parameters, and its default is the 200 ns case above. The
+project's own rows run it with every supply, ibias and nc_en ramped from 0 in
+200 us (row slow_ramp_ready), and with ibias arriving 50 us after supplies
+that rise in 20 ns (row late_reference_ready). The supply-step bench moves
+vdd, vddlo and the reference's supply by 0.18 V in 1 us within the supply
+range (down from 1.8 and 1.98 V, up from 1.62 V), holds them for 62 us and
+moves them back, with an operating point at each level (rows
+supply_step_ready and supply_step_back_ready). These four rows hold the ready
+time to 30 us counted from the last event, which is the supply coming within
+1% of its final value, ibias coming within 1% of its own, or nc_en rising
+through half supply. The output common mode follows vdd/2 and the pfet gate
+biases follow vdd, so neither can settle before the supply does. Each run
+also prints the lowest output common mode after the bypass ends and the
+largest supply current after the last event.
+
+``make startup-matrix`` runs the start-up bench at the four corners on the
+schematic, outside CI, for supply ramps of 20 ns, 20 us, 200 us and 1 ms, the
+reference 0, 50 or 100 us late and nc_en with the supplies or 50 us late in
+every combination, and for four single cases: a 10% overshoot that decays in
+20 us, a 200 us ramp that stalls for 50 us at 1.2 V, a 10 us reference
+dropout and a 10 us supply loss while the reference is still 50 us away. A
+late reference rises in 200 ns. sweeps/startup_matrix.txt lists each run's
+ready time, lowest output common mode and largest supply current, and lists
+as misses every run ready later than 30 us, every output common mode below
+0.3 V and every run that gave no figures.
+
+The bypass must stay off in operation. The strong-signal bench drives the
+bias block and one TIA from the mixer's on-state source with a 10 MHz tone at
+the output's 1 dB compression level, and with the baseband image of a
+-20 dBm blocker 150 MHz from a 1 GHz LO, each for 16 us after 8 us of rest,
+and holds the peak of settle to 100 mV (row bypass_off_in_operation). The
+derivation of both levels is given in the deck. Under mismatch the short
+mismatch bench prints whether settle is low at its operating point, because
+a movement detector whose offset exceeds its window would hold the bypass on
+(row bypass_off_mismatch, 95% of 40 samples at tt).
 
 8. Layout
 ---------

@@ -141,7 +141,7 @@ def test_garbled_record(dat):
 
 def run_script(folder):
     environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(MEASURE / "output_release.py")], cwd=ROOT,
+    return subprocess.run([sys.executable, str(MEASURE / "post.py"), "output_release"], cwd=ROOT,
                           env=environment, text=True, capture_output=True)
 
 
