@@ -182,15 +182,25 @@ in Sections 4 to 7.
        sets the I/Q gain difference, so they have 16 times the first cut's
        area
    * -
-     - Bypass pulse
-     - 0.25 uA into a 5 pF MIM capacitor, two inverters and a NOR with
-       nc_en_b; settle is high until the capacitor reaches the first
-       inverter's threshold, 8.6 to 12 us
+     - Bypass timer
+     - 0.45 uA into one 30 x 30 um MIM unit (1.8 pF), two inverters and a
+       NOR with nc_en_b; settle is high while any reset holds the capacitor
+       empty and for 2.2 to 3.1 us after the last reset ends
    * -
-     - Re-arm
-     - an nfet empties the capacitor while nc_en is low; a supply detector
-       (pfet_01v8 with its gate at vss against a 0.6 uA mirror of ibias)
-       empties it while vdd is below 1.20 to 1.35 V
+     - Resets
+     - nc_en low; the supply detector (pfet_01v8 with its gate at vss
+       against 2.5 Mohm of res_high_po_0p35) while vdd is below 1.08 to
+       1.23 V; the reference detector (an ibias mirror against two lvt
+       pull-ups with their gates at vss) while ibias is below 13 to 48% of
+       20 uA; the movement detector
+   * -
+     - Movement detector
+     - a replica of bp_aux_i (pfet_01v8 diode, 2 uA from ibias, gated by
+       nc_en) lifted by an lvt follower into track; its copy lags through
+       4 Mohm and one MIM unit (6.9 to 11.4 us); two window comparators
+       (nfet_01v8 pairs W 6 L 8, offset sigma 1.0 mV) reset the timer while
+       track and copy differ by more than 6.7 to 11.9 mV, and two snap
+       comparators close lvt switches across the 4 Mohm beyond 20 to 35 mV
 
 Every resistor is drawn at one of the kit's widths and simulated with that
 width's model, because Magic extracts a drawn resistor under its width's name.
@@ -200,9 +210,23 @@ generator, which is slightly shorter than the generator's own total.
 With nc_en low the bias block stops both auxiliary currents and clamps the
 nfet gate bias to vss and the pfet gate bias to vdd, so the auxiliary pair is
 off, and settle stays low so the gate resistors stay in the noise path as
-with NC on. When nc_en rises, or when the supply returns from below the
-detector's trip voltage, the capacitor starts from empty and the pulse fires
-in full. The detector adds 0.8 to 0.9 uA of static current.
+with NC on. When nc_en rises the capacitor starts from empty and the pulse
+fires in full.
+
+The bypass answers the supply and the reference at any time, not once at
+power-up. The pfet auxiliary gates follow a supply-referred bias through a
+36 us time constant, so the movement detector holds the bypass while the
+replica of that bias moves faster than about 0.8 to 1.04 mV/us (a 1 ms ramp
+moves it at 1.62 mV/us or more) and until its copy has caught up. A fast step
+closes the snap switches, so only the last 20 to 35 mV of the step decays
+through the 4 Mohm. The replica is watched in place of bp_aux_i itself because a tone
+at the output's 1 dB compression level shifts bp_aux_i by about 30 mV, which
+would fire the bypass, lower the gain and end the pulse again for as long as
+the tone lasts. In steady operation track and copy are equal, so a window
+comparator whose offset exceeded its window would hold the bypass for good;
+the window is at least 6.7 times the offset sigma. The supply and reference
+detectors need no reference current to read absent. The control adds 5.2 to
+7.3 uA of static current.
 
 4. Operating point
 ------------------
