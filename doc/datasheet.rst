@@ -295,10 +295,7 @@ the estimated wire loads of the top level. The sign-off prints these rows as met
 schematic, because the mixer, the LO buffers and the bias block are not drawn.
 Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml. The
 last column is the smallest distance to the limit over the corners and LOs.
-The conversion, bandwidth and model rows were last run before the bypass
-transmission gates, the servo's catch pair and the 0.36 Mohm CG gate filter
-were added. A conversion run with them at tt and 1 GHz gives 33.73 dB of
-gain, -12.44 dB of S11 and 18.18 mW, within 0.03 dB and 0.02 mW of the table.
+The mismatch rows run 40 samples with fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -313,46 +310,46 @@ gain, -12.44 dB of S11 and 18.18 mW, within 0.03 dB and 0.02 mW of the table.
      - Worst margin
    * - Conversion gain, 0.5 GHz LO (dB)
      - 33.36
-     - 31.65
+     - 31.64
      - 33.67
      - 34.28
      - at least 26
-     - 5.65
+     - 5.64
    * - Conversion gain, 1 GHz LO (dB)
-     - 33.74
-     - 31.83
-     - 33.70
-     - 34.84
+     - 33.73
+     - 31.82
+     - 33.69
+     - 34.82
      - at least 26
-     - 5.83
+     - 5.82
    * - S11, 0.5 GHz LO (dB)
      - -11.71
      - -10.13
      - -11.82
-     - -12.72
+     - -12.73
      - at most -8
      - 2.13
    * - S11, 1 GHz LO (dB)
-     - -12.45
-     - -10.33
-     - -11.62
-     - -13.60
+     - -12.44
+     - -10.32
+     - -11.61
+     - -13.61
      - at most -8
-     - 2.33
+     - 2.32
    * - IF bandwidth, 1 GHz LO (MHz)
-     - 141.8
-     - 132.5
-     - 139.9
-     - 156.8
+     - 142.2
+     - 132.7
+     - 140.3
+     - 157.6
      - at least 50
-     - 82.5
+     - 82.7
    * - In-band peaking (dB)
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
      - at most 2
-     - 2
+     - 2.00
    * - Estimated DSB NF, 10 MHz IF (dB)
      - 3.96
      - 4.87
@@ -374,6 +371,13 @@ gain, -12.44 dB of S11 and 18.18 mW, within 0.03 dB and 0.02 mW of the table.
      - 40 of 40
      - at least 95%
      - 5 points
+   * - Mismatch samples with NF at 1 MHz IF at most 6.5 dB
+     - 40 of 40
+     - 40 of 40
+     - 40 of 40
+     - 40 of 40
+     - at least 95% (own row)
+     - 5 points
    * - NF rise with nc_en low (dB)
      - 4.56
      - 5.08
@@ -382,12 +386,12 @@ gain, -12.44 dB of S11 and 18.18 mW, within 0.03 dB and 0.02 mW of the table.
      - at least 2 (tt)
      - 2.56
    * - Image rejection with perfect matching, 1 GHz LO (dB)
-     - 84.4
-     - 83.9
-     - 84.3
-     - 84.8
+     - 89.5
+     - 87.8
+     - 89.0
+     - 90.4
      - at least 30
-     - 53.9
+     - 57.8
    * - Mismatch samples with image rejection at least 30 dB, 1 GHz LO
      - 40 of 40
      - (not sampled)
@@ -395,34 +399,41 @@ gain, -12.44 dB of S11 and 18.18 mW, within 0.03 dB and 0.02 mW of the table.
      - (not sampled)
      - at least 95% (own row, tt)
      - 5 points
+   * - Mismatch samples with settle low at the operating point
+     - 40 of 40
+     - (not sampled)
+     - (not sampled)
+     - (not sampled)
+     - at least 95% (own row, tt)
+     - 5 points
    * - Differential output offset I, mean -/+ 3 sigma of 40 samples (mV)
-     - -9.93 to 9.70
+     - -10.18 to 10.84
      - (not sampled)
      - (not sampled)
      - (not sampled)
      - within 50 (own row, tt)
-     - 40.1
+     - 39.2
    * - Differential output offset Q, mean -/+ 3 sigma of 40 samples (mV)
-     - -8.35 to 9.28
+     - -11.60 to 10.82
      - (not sampled)
      - (not sampled)
      - (not sampled)
      - within 50 (own row, tt)
-     - 40.7
+     - 38.4
    * - Power at 1 GHz LO (mW)
-     - 18.16
-     - 15.47
-     - 14.27
-     - 20.92
+     - 18.19
+     - 15.51
+     - 14.31
+     - 20.95
      - at most 24 (tt)
-     - 5.84
+     - 5.81
    * - Output CM drift across the conversion record, worse LO (mV)
-     - 0.94
-     - 1.20
-     - 0.64
-     - 0.85
+     - 1.02
+     - 1.30
+     - 0.65
+     - 0.90
      - at most 2 (own row)
-     - 0.80
+     - 0.70
    * - Neutralising loop margin, worse of NC on and off (dB)
      - 10.64
      - 12.62
@@ -438,92 +449,128 @@ gain, -12.44 dB of S11 and 18.18 mW, within 0.03 dB and 0.02 mW of the table.
      - at least 45
      - 6.2
    * - Operating point within 2% after power-up (us)
-     - 3.61
+     - 3.62
      - 2.82
      - 4.36
      - 4.52
      - at most 30
      - 25.48
    * - End of the power-up bypass (us)
-     - 10.24
-     - 8.55
-     - 11.02
-     - 12.04
+     - 10.78
+     - 7.09
+     - 12.02
+     - 13.96
      - 2 to 25 (own row)
-     - 6.55
+     - 5.09
    * - Settling time (ready) after power-up (us)
-     - 10.06
-     - 8.37
-     - 10.85
-     - 11.86
+     - 10.60
+     - 6.91
+     - 11.84
+     - 13.78
      - at most 30 (own row)
-     - 18.14
+     - 16.22
    * - Settling time (ready) after nc_en rises (us)
-     - 10.08
-     - 8.37
-     - 10.84
-     - 11.89
+     - 4.56
+     - 3.39
+     - 3.32
+     - 5.49
      - at most 30 (own row)
-     - 18.11
+     - 24.51
    * - Settling time (ready) after a supply loss, worst of three cases (us)
-     - 10.06
-     - 8.37
-     - 10.85
-     - 11.86
+     - 10.28
+     - 7.12
+     - 11.02
+     - 13.70
      - at most 30 (own row)
-     - 18.14
+     - 16.30
+   * - Ready time after a 200 us supply ramp (us)
+     - 18.13
+     - 12.52
+     - 13.78
+     - 19.74
+     - at most 30 (own row)
+     - 10.26
+   * - Ready time after ibias arrives 50 us late (us)
+     - 10.17
+     - 15.76
+     - 13.28
+     - 19.86
+     - at most 30 (own row)
+     - 10.14
+   * - Ready time after a 0.18 V supply step (us)
+     - 12.33
+     - 11.64
+     - 10.86
+     - 13.86
+     - at most 30 (own row)
+     - 16.14
+   * - Ready time after the step back (us)
+     - 7.30
+     - 15.01
+     - 9.43
+     - 11.51
+     - at most 30 (own row)
+     - 14.99
+   * - Peak of settle under a strong tone or blocker, worse case (mV)
+     - 0.61
+     - 0.59
+     - 0.78
+     - 0.76
+     - at most 100 (own row)
+     - 99.22
    * - Gain at 1 MHz against 10 MHz IF, TIA with the mixer's source (dB)
-     - 0.00
-     - 0.01
-     - -0.02
-     - -0.01
+     - -0.003
+     - 0.013
+     - -0.016
+     - -0.013
      - at least -1 (own row)
-     - 0.98
+     - 0.984
    * - Supply current of the start-up operating point (mA)
-     - 8.22
+     - 8.23
      - 7.89
-     - 7.24
+     - 7.25
      - 8.50
      - 6.0 to 11.1 (own row)
-     - 1.24
+     - 1.25
    * - Model gain against transistors, 0.5 GHz LO (dB)
-     - 0.31
+     - 0.30
      - 0.22
-     - 0.09
-     - 0.34
+     - 0.08
+     - 0.33
      - at most 1
-     - 0.66
+     - 0.67
    * - Model gain against transistors, 1 GHz LO (dB)
      - 0.11
-     - 0.16
-     - 0.11
+     - 0.17
+     - 0.12
      - 0.19
      - at most 1
      - 0.81
    * - Model gain, 0.5 GHz LO (dB)
-     - 33.67
-     - 31.87
-     - 33.76
-     - 34.62
+     - 33.66
+     - 31.86
+     - 33.75
+     - 34.61
      - at least 26 (own row)
-     - 5.87
+     - 5.86
    * - Model gain, 1 GHz LO (dB)
-     - 33.85
-     - 31.99
-     - 33.82
-     - 35.02
+     - 33.84
+     - 31.98
+     - 33.81
+     - 35.01
      - at least 26 (own row)
-     - 5.99
+     - 5.98
    * - Model in-band IIP3, 1 GHz LO (dBm)
-     - -10.65
-     - -13.88
+     - -10.66
+     - -13.92
      - -11.01
-     - -3.00
+     - -2.89
      - at least -18 (stretch)
-     - 4.12
+     - 4.08
+
 
 The image rejection in the conversion rows is the figure of perfect matching,
-83.9 to 87.6 dB over the corners and both LOs; it is limited by what still
+87.1 to 92.5 dB over the corners and both LOs; it is limited by what still
 settles in the 100 ns record, and it is not the receiver's image rejection,
 which mismatch sets (Section 5.3). The mismatch and offset rows are sampled at
 tt alone, within CI's time. The power figures at ss_hot, ss_cold and ff_cold
@@ -533,7 +580,8 @@ run as the conversion gain rows.
 
 The settling time is the ready time: the later of the operating point coming
 within 2% (the locked start-up row, at most 4.52 us after power-up) and the
-end of the bypass pulse, which is the later event in every run (Section 7).
+end of the bypass pulse, which is the later event after power-up at every
+corner (Section 7).
 
 .. figure:: if_response.png
 
@@ -547,13 +595,16 @@ end of the bypass pulse, which is the later event in every run (Section 7).
 The table below sets each row beside its value with the TIA from its
 schematic, as schematic / extracted. The schematic figures are from
 ``signoff sim signoff/devmfrx.toml ... --schematic`` (the benches of
-``make schematic-run``) on the same netlists, and the extracted ones from
-Section 5.1. The drawn wiring adds about 120 fF to each TIA output, which
+``make schematic-run``), and the extracted ones from the same benches with
+the drawn TIA, both on the netlists before the start-up repairs of Section 7
+(movement detector, transmission-gate bypass switches, the servo's catch pair
+and the 0.36 Mohm CG gate filter). The comparison was not rerun after them.
+Against Section 5.1 the repairs moved the extracted gain by at most 0.02 dB
+and the bandwidth by at most 0.8 MHz. The drawn wiring adds about 120 fF to each TIA output, which
 costs 20 to 24 MHz of IF bandwidth and about 3.5 degrees of CMFB margin,
 while the neutralising loop's margin is 0.4 to 0.56 dB larger. Gain, S11 and NF
 move by less than 0.1 dB, and so does the 1 MHz NF of the worst mismatch
-sample. The rows from conversion, bandwidth and the model predate the changes
-named in Section 5.1.
+sample.
 
 .. list-table::
    :header-rows: 1
@@ -1030,30 +1081,30 @@ The start-up bench ramps every supply and the reference current from 0 in
 modes, the baseband nodes, the eight auxiliary gate voltages and the supply
 current beyond 2% of their values in a separate operating point. The gate
 resistors alone would give time constants near 36 us, beyond the 30 us limit,
-so the bias block holds them bypassed for 8.6 to 12.0 us after power-up.
-Every monitored signal then comes within 2% of its operating point within
-4.52 us of the supply reaching 90% (the locked start-up row, 2.82 to 4.52 us
-over the corners). The baseband nodes are the last to settle, since the CG
-gate filter's 0.65 us time constant delays the CG bias. The receiver is
-not ready then: while the pulse lasts R_g is shorted by 1 to 17 kohm, the
-auxiliary path's high-pass sits near 5 MHz and the gain at 10 MHz is 24.1 dB
-at tt instead of 33.7 dB (the held-bypass conversion runs of
-``make mismatch``). Each bench therefore prints the ready time, the later of
-the operating point within 2% and the end of the pulse, and this datasheet
-calls it the settling time: 8.37 to 11.86 us after power-up (row
-power_up_ready), the end of the pulse being the later event at every corner.
+so the bias block holds them bypassed while the supply, the reference or the
+bias lines move (Section 3). Every monitored signal comes within 2% of its
+operating point 2.82 to 4.52 us after the supply reaches 90% (the locked
+start-up row). The baseband nodes are the last to settle, since the CG gate
+filter's 0.65 us time constant delays the CG bias. The receiver is not ready
+then: while the bypass lasts R_g is shorted by 1 to 17 kohm, the auxiliary
+path's high-pass sits near 5 MHz and the gain at 10 MHz is about 24 dB at tt
+instead of 33.7 dB (the held-bypass conversion runs of ``make mismatch``, on
+the netlists before the start-up repairs). Each bench therefore prints the
+ready time, the later of the operating point within 2% and the end of the
+bypass, and this datasheet calls it the settling time. After power-up the
+bypass ends 7.09 to 13.96 us after the supply starts (row power_up_bypass)
+and the receiver is ready 6.91 to 13.78 us after the supply reaches 90% (row
+power_up_ready).
 
 The same judgement is made after two other events. The enable-edge bench holds
 nc_en low, so the auxiliary gates sit at their clamped levels, then raises it
-through its 1 kohm source. The operating point returns within 0.71 us and the
-receiver is ready 8.37 to 11.89 us after the edge (row enable_settling). The
-supply-loss bench takes vdd and vddlo to 0 V for 1 us and for 10 us, and to
-half supply for 10 us, with ibias and nc_en held up; the bypass fires in every
-case, the operating point returns within 4.07 us of the supply returning to
-90% (ff_cold), and the receiver is ready 8.34 to 11.86 us after it (row
-supply_loss_settling). A supply
-return faster than about 50 ns, which would leave the detector too little
-time to empty the capacitor, was not run.
+through its 1 kohm source. The bypass then fires for its minimum on-time or
+until the bias lines stop, and the receiver is ready 3.32 to 5.49 us after
+the edge (row enable_settling). The supply-loss bench takes vdd and vddlo to
+0 V for 1 us and for 10 us, and to half supply for 10 us, with ibias and
+nc_en held up. The bypass fires in every case, the operating point returns
+within 4.07 us of the supply returning to 90% (ff_cold), and the receiver is
+ready 5.51 to 13.70 us after it (row supply_loss_settling).
 
 The start-up bench takes the shape of the supplies and the arrival of the
 reference as parameters, and its default is the 200 ns case above. The
@@ -1067,9 +1118,43 @@ supply_step_ready and supply_step_back_ready). These four rows hold the ready
 time to 30 us counted from the last event, which is the supply coming within
 1% of its final value, ibias coming within 1% of its own, or nc_en rising
 through half supply. The output common mode follows vdd/2 and the pfet gate
-biases follow vdd, so neither can settle before the supply does. Each run
-also prints the lowest output common mode after the bypass ends and the
-largest supply current after the last event.
+biases follow vdd, so neither can settle before the supply does. The results
+are listed below (extracted TIA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ready time (us)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 200 us supply ramp
+     - 18.13
+     - 12.52
+     - 13.78
+     - 19.74
+   * - ibias 50 us after the supplies
+     - 10.17
+     - 15.76
+     - 13.28
+     - 19.86
+   * - 0.18 V supply step
+     - 12.33
+     - 11.64
+     - 10.86
+     - 13.86
+   * - Step back
+     - 7.30
+     - 15.01
+     - 9.43
+     - 11.51
+
+In these runs the lowest output common mode after the bypass ends is within
+5 mV of its operating point. The largest supply current after the last event
+is at most 6.0% above the operating point at the final supply (8.85 against
+8.35 mA at ss_hot after the step up to 1.8 V), a transient while the bypass
+is on.
 
 ``make startup-matrix`` runs the start-up bench at the four corners on the
 schematic, outside CI, for supply ramps of 20 ns, 20 us, 200 us and 1 ms, the
@@ -1080,17 +1165,82 @@ dropout and a 10 us supply loss while the reference is still 50 us away. A
 late reference rises in 200 ns. sweeps/startup_matrix.txt lists each run's
 ready time, lowest output common mode and largest supply current, and lists
 as misses every run ready later than 30 us, every output common mode below
-0.3 V and every run that gave no figures.
+0.3 V and every run that gave no figures. The last run of the 112 gave no
+miss. The worst ready times are listed below. Each ramp row is the worst of
+six runs (the reference with the supplies, 50 or 100 us late, each with nc_en
+with the supplies or 50 us late).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Worst ready time (us)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Supply ramp 20 ns
+     - 10.5
+     - 15.8
+     - 13.5
+     - 13.7
+   * - Supply ramp 20 us
+     - 10.2
+     - 15.8
+     - 13.3
+     - 16.8
+   * - Supply ramp 200 us
+     - 18.4
+     - 13.2
+     - 18.8
+     - 21.3
+   * - Supply ramp 1 ms
+     - 19.3
+     - 17.2
+     - 20.5
+     - 21.2
+   * - 10% overshoot decaying in 20 us
+     - 17.4
+     - 17.6
+     - 19.8
+     - 20.9
+   * - Ramp stalled 50 us at 1.2 V
+     - 15.6
+     - 10.3
+     - 14.9
+     - 19.9
+   * - Reference out for 10 us
+     - 9.9
+     - 4.2
+     - 13.1
+     - 17.8
+   * - Supply lost 10 us, reference late
+     - 10.2
+     - 4.3
+     - 13.3
+     - 15.4
+
+The lowest output common mode after the bypass ends is 0.815 V (ss_cold,
+against 0.816 V at its operating point) over the 112 runs, and the largest
+supply current after the last event is 8.61 mA (ff_cold). A supply that
+moves more slowly than the movement detector's 0.8 to 1.04 mV/us (a ramp to
+1.8 V longer than 1.7 to 2.3 ms, depending on the corner) is
+not held by it: the pfet gates then lag their bias by up to the ramp's slope
+times 36 us when it ends, and settle through R_g. Such ramps were not run.
 
 The bypass must stay off in operation. The strong-signal bench drives the
 bias block and one TIA from the mixer's on-state source with a 10 MHz tone at
 the output's 1 dB compression level, and with the baseband image of a
 -20 dBm blocker 150 MHz from a 1 GHz LO, each for 16 us after 8 us of rest,
 and holds the peak of settle to 100 mV (row bypass_off_in_operation). The
-derivation of both levels is given in the deck. Under mismatch the short
-mismatch bench prints whether settle is low at its operating point, because
-a movement detector whose offset exceeds its window would hold the bypass on
-(row bypass_off_mismatch, 95% of 40 samples at tt).
+peak is at most 0.78 mV in every case and corner. The derivation of both
+levels is given in the deck. Under mismatch the short mismatch bench prints
+whether settle is low at its operating point, because a movement detector
+whose offset exceeded its window would hold the bypass on: it is low in 40
+of 40 samples at tt (row bypass_off_mismatch). Power-up under mismatch was
+run once outside CI at ss_cold (40 samples of the start-up bench's default
+case, extracted TIA): the bypass ended 9.6 to 20.7 us after the supply
+started, every sample was ready within 20.5 us, and the lowest output common
+mode was 0.805 V.
 
 8. Layout
 ---------

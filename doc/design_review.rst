@@ -530,12 +530,12 @@ blocks from their schematics, as in ``signoff run``; "schematic" figures add
        0.2 MHz. It first broke start-up at ss_cold (case V10) and was
        withdrawn, and it stays in now that V10 is fixed. A 1 Mohm, 5 pF
        bias-side filter was also tried and withdrawn (doc/failures.rst).
-     - Noise bench, 40 mismatch samples at each corner (extracted): worst
-       1 MHz NF 5.42 (tt), 6.40 (ss_hot), 5.22 (ss_cold) and 4.54 dB
-       (ff_cold), no sample above 6.5 dB. The nf_mismatch row (10 MHz, at
-       most 7 dB) is met in 40 of 40 at every corner. The 1 MHz figures
-       under mismatch are printed, not held by a row. Start-up settles in
-       2.82 to 4.52 us, the CG bias being the last to arrive.
+     - low_if_nf_mismatch row (own, at most 6.5 dB in 95% of the noise
+       bench's 40 samples at every corner, extracted): 40 of 40 at every
+       corner, worst 5.37 (tt), 6.35 (ss_hot), 5.03 (ss_cold) and 4.46 dB
+       (ff_cold). The nf_mismatch row (10 MHz, at most 7 dB) is met in 40
+       of 40 at every corner. Start-up settles in 2.82 to 4.52 us, the CG
+       bias being the last to arrive.
    * - V10
      - Found while trying fixes for V9: with the outputs near 0 V the servo
        pair carries no current, so no current flows in its 4.8 kohm loads
@@ -561,8 +561,134 @@ blocks from their schematics, as in ``signoff run``; "schematic" figures add
        0.74 us; before the catch pair 46.3 to 58.6 us, with the M2P gates
        9 to 19 mV high at the release. startup, enable_edge and supply_loss
        met at every corner with the 0.36 Mohm filter (Section 7 of the
-       datasheet). output_offset_i and output_offset_q: -9.93 to 9.70 mV and
-       -8.35 to 9.28 mV at 3 sigma (extracted).
+       datasheet). 40 mismatch samples of the start-up bench at ss_cold
+       (outside CI, extracted): lowest output common mode 0.805 V, every
+       sample ready within 20.5 us. output_offset_i and output_offset_q:
+       -10.18 to 10.84 mV and -11.60 to 10.82 mV at 3 sigma (extracted).
+
+Start-up in any order
+---------------------
+
+The repaired receiver was then run outside its own benches with the supplies
+and the reference in the orders that a chip gives them: supply ramps of
+20 ns, 20 us and 200 us, the reference or nc_en 50 us late, and in-range
+supply steps, at the four corners with the LO at rest and the TIA extracted.
+Every case settled within 30 us only when all supplies and the reference rose
+together in 200 ns. The plan's answer was read against the netlists by hand
+calculation and changed where marked. The table keeps each case in the same
+form. Figures are from ``signoff sim signoff/devmfrx.toml BENCH`` at the four
+locked corners with the drawn TIA's extraction in both channels and the other
+blocks from their schematics; the start-up matrix runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and result so far
+   * - S1
+     - With vdd, vddlo and the reference's supply ramped from 0 in 200 us
+       (ibias and nc_en with them), the bypass pulse ended at 1.25 to 1.44 V
+       while the supply still rose. The pfet auxiliary gates follow their
+       supply-referred bias only through R_g C_c (36 us) and lagged it by
+       about 0.3 V: the supply current peaked at 17.3 mA at tt and 24.2 mA
+       at ff_cold, the output common mode sat at 0.13 V at ss_cold, and the
+       supply current came within 1% only 100 to 140 us after the ramp.
+     - high
+     - The one-shot pulse is replaced by a bypass that answers movement of
+       the pfet gates' bias at any time. A replica of bp_aux_i in the bias
+       block (a pfet diode on its own ibias mirror, carrying none of the
+       TIA's signal) drives a copy through 4 Mohm into 1.8 pF (6.9 to
+       11.4 us). Two window comparators hold the timer empty while the
+       replica and its copy differ by more than 6.7 to 11.9 mV, which keeps
+       the bypass on through any ramp faster than 0.8 to 1.04 mV/us and for
+       a minimum on-time of 2.2 to 3.1 us after it ends. The first
+       behavioural model of this control watched bp_aux_i itself, which a
+       strong tone moves by about 30 mV (doc/failures.rst).
+     - slow_ramp_ready row (own, at most 30 us after the supply is within
+       1%): 12.5 to 19.7 us, worst ff_cold. The lowest output common mode after
+       the bypass is within 0.4 mV of its operating point and the largest
+       supply current within 0.3%. ``make startup-matrix`` (schematic):
+       ramps of 20 ns to 1 ms ready within 21.3 us at every corner.
+   * - S2
+     - With the supplies up in 20 ns and ibias 50 us later, the CG path's
+       turn-on kicked g2np to 0.97 V through C_c at ss_cold; the W 1 um nfet
+       bypass switch, its source at 0.77 V, barely conducted, and the
+       outputs fell to 0.04 V and recovered through R_g about 90 us later.
+     - high
+     - The bypass switches are transmission gates of nfet_01v8_lvt and
+       pfet_01v8_lvt (W 2 L 0.5) with an inverter in each half, 17 kohm at
+       most from 0.4 to 1.0 V at ss_cold and 0.8 pA off at 85 C. A reference
+       detector (an ibias mirror against two lvt pull-ups) holds the bypass
+       while ibias is below 13 to 48% of 20 uA, and the replica moves when
+       the reference arrives, so the bypass ends only after the bias lines
+       have stopped.
+     - late_reference_ready row (own, at most 30 us after ibias is within
+       1%): 10.2 to 19.9 us, worst ff_cold. The start-up matrix runs the
+       reference 50 and 100 us late with 20 ns to 1 ms ramps.
+   * - S3
+     - A supply step of 1.8 to 1.62 V in 1 us at tt took the output common
+       mode to 0.29 V and the supply current from 8.2 to 4.2 mA; the step
+       back took them to 1.36 V and 12.8 mA and settled in 113 us. The pulse
+       fired only once, from the supply detector.
+     - high
+     - The movement detector answers a step in either direction. Beyond 20
+       to 35 mV two snap comparators close lvt switches across the copy's
+       4 Mohm, so only the last 20 to 35 mV of a step decays through it.
+     - supply_step_ready and supply_step_back_ready rows (own, at most 30 us,
+       0.18 V in 1 us, down from 1.8 and 1.98 V and up from 1.62 V): 10.9
+       to 13.9 us after the step and 7.3 to 15.0 us after the step back.
+       The planted fault one_sided_snap (the down-going snap switch on its
+       twin's gate) gives 33.7 us at tt and 37.5 us at ff_cold and fails
+       the first row.
+   * - S4
+     - A reference that dropped out for 10 us and returned kicked the gates
+       as in S2, and nothing re-armed the pulse; the supply detector pulled
+       down through a mirror of ibias, so without the reference it read
+       "supply good".
+     - medium
+     - The reference detector re-arms the bypass whenever ibias falls away.
+       The supply detector's pull-down is 2.5 Mohm of res_high_po_0p35, so it
+       needs no reference; it trips at 1.08 to 1.23 V.
+     - Start-up matrix: a 10 us dropout and a supply loss while the
+       reference is late, at the four corners (schematic): ready 4.2 to 17.8 us after a dropout and 4.3 to 15.4 us
+       after the reference that arrives after a loss, with the output common
+       mode within 4 mV of its operating point.
+   * - S5
+     - The plan's first start-up section judged an enable edge at 30 us,
+       against the 15 us that the enable plan sets.
+     - medium
+     - An en edge stays judged at 15 us. The enable does not exist yet, so
+       no row holds it; the receiver's nc_en edge keeps its own row
+       (enable_settling, at most 30 us).
+     - enable_settling row (nc_en edge); the en row comes with the enable.
+   * - S6
+     - A copy of the supply lagged by the gates' own 36 us, holding the
+       bypass while the supply stands above it, holds it after a fast step
+       until the copy itself settles: about 124 us at tt for a 58 mV
+       threshold (hand calculation), and with no threshold the pulse need
+       never end.
+     - high
+     - Not built. The movement detector's copy of the pfet bias line has a
+       time constant of 6.9 to 11.4 us, and a second threshold (20 to
+       35 mV) snaps the copy to the replica after a fast step, so only the
+       last 20 to 35 mV decays through the copy's resistor.
+     - supply_step rows: 7.3 to 15.0 us; start-up matrix (datasheet,
+       Section 7).
+   * - S7
+     - Counted from the supply at 90%, no circuit can be ready within 30 us
+       after a ramp longer than about 340 us, because the output common mode
+       and the pfet gate biases follow the supply and cannot enter their 2%
+       band before it is within 1 to 2% of its final value.
+     - medium
+     - A supply event counts from the supply within 1% of its final value
+       and the reference from ibias within 1% of its final value; after
+       several events the ready time counts from the last. The locked
+       start-up row keeps its own figure, from the supply at 90%.
+     - The ready-time rows and the start-up matrix use that count.
 
 CI cost by configuration and bench
 ----------------------------------

@@ -119,7 +119,7 @@ settle. Both were withdrawn at first, and the servo's start-up state became a
 case of the design review (V10). A catch pair on the servo's tail, with its
 gates on vref, now keeps 20 uA in each bias when the outputs fall, so the
 biases move by 2.1 mV at most. With it the 0.36 Mohm filter is back in the
-TIA, the worst 1 MHz NF under mismatch is 6.40 dB (ss_hot, extracted) and
+TIA, the worst 1 MHz NF under mismatch is 6.35 dB (ss_hot, extracted) and
 start-up settles in 4.52 us at worst.
 
 **Bypass switch without gate drive.** The R_g bypass switches were nfet_01v8
@@ -158,6 +158,27 @@ were still 1.2% off when the bypass released after a 10 us loss at ss_cold,
 because the W 1 um bypass switch has only 0.85 V of gate drive there (a time
 constant near 2 us). The ramp's charging pfet is now L 8 um, which lengthens
 the pulse to 8.4 to 12 us.
+
+**One-shot pulse against slow supplies.** The pulse of 8.6 to 12 us fired
+once, from the supply detector or the nc_en edge. With a 200 us supply ramp
+it ended at 1.25 to 1.44 V, a late reference kicked the gates after it had
+ended, and an in-range supply step fired nothing, so the pfet auxiliary gates
+lagged their supply-referred bias and the receiver took 100 to 145 us to
+settle (design review, cases S1 to S4). The bypass now holds while a replica
+of the pfet gate bias moves, and while the supply or the reference is absent.
+
+**Movement detector on the bias line itself.** A behavioural model of the
+detector watched bp_aux_i. A 10 MHz tone at the output's 1 dB compression
+level moves that line by about 30 mV, so the bypass fired, cut the gain, ended and fired again while the tone lasted. The
+detector now watches a replica of the line, a pfet diode on its own mirror of
+ibias, which follows vdd, ibias and nc_en but carries none of the TIA's
+signal. The peak of settle under the tone and under a blocker image is now
+below 1 mV.
+
+**Supply detector blind without the reference.** The detector pulled down
+through a mirror of ibias, so with the reference absent it read the supply
+as good and a supply loss left the pulse unfired. Its pull-down is now
+2.5 Mohm of res_high_po_0p35, and it trips at 1.08 to 1.23 V.
 
 **I/Q gain difference under mismatch.** In 40 samples of the mismatch bench at
 tt on the schematic the I/Q gain difference had a sigma of 0.25 dB, and one
@@ -256,6 +277,11 @@ took 17 to 30 Newton iterations a step and ran for 15 minutes, against three
 a step for the same transient without the TIAs. The TIAs and the bias block are powered
 down before the LO transient, which needs only the buffers and the switch
 gates.
+
+**Late reference as a delayed copy of the ramp.** The start-up bench first
+made a late reference a copy of the supply ramp delayed by t_ref. With a
+1 ms ramp the reference then never came within 1% inside the record, so the
+ready time was undecided. A late reference now rises in 200 ns.
 
 7. Real-number model
 --------------------
