@@ -42,10 +42,11 @@ IF band and steepens the roll-off. A resistive common-mode sense and a
 five-transistor amplifier drive the output sinks (M5), which carry the main
 path's DC current, so the output common mode holds whether or not the
 auxiliary path is biased. The auxiliary gates are biased through large
-resistors, which keep their noise low down to 1 MHz IF, and a pulse from the
-bias block bypasses those resistors for 8.4 to 11.9 us after power-up, after
-nc_en rises and after any loss or dip of the supply, so the gates settle at
-once; the receiver is ready when the pulse ends (Section 7). A servo on each
+resistors, which keep their noise low down to 1 MHz IF. The bias block
+bypasses those resistors while the supply, the reference or the gates' own
+bias moves, and for a few microseconds after, so the gates follow at once
+whatever the order of supplies, reference and nc_en; the receiver is ready
+when the bypass ends (Section 7). A servo on each
 TIA's outputs steers the two halves' pfet gate biases apart, so the
 differential output offset under mismatch stays within a few mV. Nothing is
 trimmed.
@@ -260,25 +261,25 @@ bench (``signoff sim signoff/devmfrx.toml startup``, the run that
      - 0.901
      - 0.714
      - 0.751
-     - 8.21
+     - 8.23
    * - ss_hot (1.62 V, 85 C)
      - 0.335
      - 0.818
      - 0.728
      - 0.641
-     - 7.87
+     - 7.89
    * - ss_cold (1.62 V, -40 C)
      - 0.399
      - 0.816
      - 0.764
-     - 0.436
-     - 7.23
+     - 0.435
+     - 7.25
    * - ff_cold (1.98 V, -40 C)
      - 0.446
      - 0.987
      - 0.707
-     - 0.852
-     - 8.49
+     - 0.851
+     - 8.50
 
 5. Performance
 --------------
@@ -745,7 +746,7 @@ before the offset servo has acted (its closed-loop time constant is near
 held on (sweeps/hold_bypass.py). That shortens the servo's time constant to
 nanoseconds without moving the operating point, since no DC current flows in
 R_g, and only those runs' offsets are read; their gain (24.1 dB at tt) is
-that of the receiver during the pulse, not its own.
+that of the receiver while bypassed, not its own.
 
 .. list-table::
    :header-rows: 1
@@ -1641,8 +1642,9 @@ below were made for SKY130, each with its reason.
      - 132 to 157 MHz at 1 GHz LO (extracted TIA)
    * - Auxiliary gate bypass
      - Not described
-     - A pulse at power-up, on the enable edge and after a supply loss,
-       through transmission gates that conduct at every gate level, because
+     - Held while the supply, the reference or a replica of the pfet gate
+       bias moves, and on the enable edge, through transmission gates that
+       conduct at every gate level, because
        the gate resistors' 36 us time constant would otherwise set the
        receiver's recovery
    * - Output offset
@@ -1674,7 +1676,7 @@ tests/. The model has its own tests in Icarus: the textbook gain of an ideal
 25% mixer into a transimpedance, the I/Q order, the transfer curve's
 harmonics, the step size, and a missing or garbled parameter file.
 
-Three planted faults are [[fault]] entries, each a patch applied to a copy of
+Four planted faults are [[fault]] entries, each a patch applied to a copy of
 the project. They are listed below.
 
 .. list-table::
@@ -1696,17 +1698,24 @@ the project. They are listed below.
    * - open_mirror_drain
      - A mirror drain of the drawn TIA left unconnected
      - LVS of the drawn TIA
+   * - one_sided_snap
+     - The bias block's down-going snap switch on the gate of its up-going
+       twin, so after a fall of the supply the movement detector's copy
+       returns through 4 Mohm alone. The ready time after the 0.18 V step
+       is 33.7 us at tt and 37.5 us at ff_cold instead of 12.3 and 13.9 us.
+     - supply_step_ready row, at tt and ff_cold
 
 Nothing is listed in signoff/pending. The following are not covered. The
 mixer, the LO buffers and the bias block are not drawn, so their wiring is
 estimated, and the sign-off labels the receiver's rows as met on the
 schematic. The Q-channel TIA is the I-channel's extracted netlist, and its own
 layout and the on-chip generation of the LO phases are later work. The NF is
-an estimate (Section 6) and is held only at 1 and 10 MHz, the 1 MHz figure
-only without mismatch, although the noise bench's 40 mismatch samples keep
-it at or below 6.40 dB at every corner (Section 6). Image rejection and the
-output offsets are held on the
+an estimate (Section 6) and is held only at 1 and 10 MHz. Image rejection,
+the output offsets and the bypass's state under mismatch are held on the
 short mismatch bench at tt and 1 GHz alone; whole-receiver samples run
-outside CI (``make mismatch``, Section 5.3). IIP3 on transistors is run at tt
+outside CI (``make mismatch``, Section 5.3), and were last run before the
+start-up repairs of Section 7. Supply ramps slower than the movement
+detector's threshold (about 1.7 ms for 1.8 V) were not run, and the start-up
+matrix runs on the schematic outside CI. IIP3 on transistors is run at tt
 and 1 GHz only, outside CI. The model covers the
 receiver with cancellation on, in the IF band (Section 10).

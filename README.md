@@ -39,40 +39,43 @@ extracted ones.
 | Figure | tt | Limit | Source |
 |---|---|---|---|
 | Conversion gain, 1 GHz LO, 10 MHz IF | 33.73 dB | at least 26 dB | conversion bench, extracted TIA |
-| Conversion gain, 0.5 GHz LO | 33.37 dB | at least 26 dB | conversion bench, extracted TIA |
+| Conversion gain, 0.5 GHz LO | 33.36 dB | at least 26 dB | conversion bench, extracted TIA |
 | S11, 1 GHz LO | -12.44 dB | at most -8 dB | conversion bench, extracted TIA |
-| S11, 0.5 GHz LO | -11.70 dB | at most -8 dB | conversion bench, extracted TIA |
-| Image rejection under mismatch, 1 GHz LO | median 44.5 dB, worst 33.8 dB, 40 of 40 samples at least 30 dB | at least 30 dB in 95% (own row) | short mismatch bench, extracted TIA |
-| Image rejection under mismatch, whole receiver, 1 GHz LO | median 42.6 dB, worst 33.5 dB, 24 of 24 samples | (recorded, `make mismatch`) | conversion bench, extracted TIA |
-| Image rejection with perfect matching, 1 GHz LO | 84.4 dB | at least 30 dB | conversion bench, extracted TIA |
-| Differential output offset I, Q (mean -/+ 3 sigma, 40 samples) | -9.9 to 9.7 mV, -8.4 to 9.3 mV | within 50 mV (own rows) | short mismatch bench, extracted TIA |
-| Power including LO buffers, 1 GHz LO | 18.18 mW | at most 24 mW | conversion bench, extracted TIA |
+| S11, 0.5 GHz LO | -11.71 dB | at most -8 dB | conversion bench, extracted TIA |
+| Image rejection under mismatch, 1 GHz LO | median 46.1 dB, worst 35.5 dB, 40 of 40 samples at least 30 dB | at least 30 dB in 95% (own row) | short mismatch bench, extracted TIA |
+| Image rejection under mismatch, whole receiver, 1 GHz LO | median 42.6 dB, worst 33.5 dB, 24 of 24 samples | (recorded, `make mismatch`) | conversion bench, extracted TIA, before the start-up repairs |
+| Image rejection with perfect matching, 1 GHz LO | 89.5 dB | at least 30 dB | conversion bench, extracted TIA |
+| Differential output offset I, Q (mean -/+ 3 sigma, 40 samples) | -10.2 to 10.8 mV, -11.6 to 10.8 mV | within 50 mV (own rows) | short mismatch bench, extracted TIA |
+| Power including LO buffers, 1 GHz LO | 18.19 mW | at most 24 mW | conversion bench, extracted TIA |
 | Output ripple at f_lo, 1 GHz LO (differential peak) | 28.8 mV | none | conversion bench, extracted TIA |
 | RF pin emission at 4 f_lo, 1 GHz LO | -40.0 dBm | none | conversion bench, extracted TIA |
-| RF pin emission at f_lo under mismatch, 1 GHz LO | median -61.6 dBm, worst -55.9 dBm, 24 samples | none | `make mismatch`, conversion bench, extracted TIA |
-| IF bandwidth, 1 GHz LO | 141.8 MHz | at least 50 MHz | bandwidth bench, extracted TIA |
+| RF pin emission at f_lo under mismatch, 1 GHz LO | median -61.6 dBm, worst -55.9 dBm, 24 samples | none | `make mismatch`, conversion bench, extracted TIA, before the start-up repairs |
+| IF bandwidth, 1 GHz LO | 142.2 MHz | at least 50 MHz | bandwidth bench, extracted TIA |
 | In-band peaking | 0 dB | at most 2 dB | bandwidth bench, extracted TIA |
 | Estimated DSB NF, 10 MHz IF | 3.96 dB | at most 6.5 dB | noise bench, extracted TIA |
 | Estimated DSB NF, 1 MHz IF | 5.21 dB | at most 6.5 dB (own row) | noise bench, extracted TIA |
+| Estimated DSB NF, 1 MHz IF, under mismatch | worst 5.37 dB (6.35 dB at ss_hot), 40 of 40 samples at most 6.5 dB at every corner | at most 6.5 dB in 95% (own row) | noise bench, extracted TIA |
 | NF rise with nc_en low | 4.56 dB | at least 2 dB | noise bench, extracted TIA |
 | Neutralising loop margin (NC on, off) | 10.64, 16.20 dB | at least 6 dB | stability bench, extracted TIA |
 | CMFB phase margin (NC on, off) | 85.0, 53.7 deg | at least 45 deg | stability bench, extracted TIA |
 | Operating point within 2% after power-up | 3.61 us | at most 30 us | startup bench, extracted TIA |
-| Settling (ready) time after power-up | 10.06 us | at most 30 us (own row) | startup bench, extracted TIA |
-| Settling (ready) time after nc_en rises | 10.08 us | at most 30 us (own row) | enable_edge bench, extracted TIA |
-| Settling (ready) time after a supply loss, worst case | 10.06 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
-| Model gain against transistors, 0.5 and 1 GHz LO | 0.31, 0.11 dB | at most 1 dB | model bench, model and extracted TIA |
-| Model gain, 0.5 and 1 GHz LO | 33.67, 33.85 dB | at least 26 dB (own row) | model bench, model |
+| Settling (ready) time after power-up | 10.60 us | at most 30 us (own row) | startup bench, extracted TIA |
+| Settling (ready) time after nc_en rises | 4.56 us | at most 30 us (own row) | enable_edge bench, extracted TIA |
+| Settling (ready) time after a supply loss, worst case | 10.28 us | at most 30 us (own row) | supply_loss bench, extracted TIA |
+| Ready time after a 200 us supply ramp | 18.13 us (19.74 us at ff_cold) | at most 30 us (own row) | startup bench, extracted TIA |
+| Ready time after ibias arrives 50 us late | 10.17 us (19.86 us at ff_cold) | at most 30 us (own row) | startup bench, extracted TIA |
+| Ready time after a 0.18 V supply step, and after the step back | 12.33, 7.30 us (15.01 us worst) | at most 30 us (own rows) | supply_step bench, extracted TIA |
+| Ready time over the start-up matrix (112 runs, four corners) | 21.3 us worst, no miss | 30 us | `make startup-matrix`, schematic |
+| Peak of settle under a strong tone or blocker | 0.61 mV (0.78 mV worst) | at most 100 mV (own row) | strong_signal bench, extracted TIA |
+| Model gain against transistors, 0.5 and 1 GHz LO | 0.30, 0.11 dB | at most 1 dB | model bench, model and extracted TIA |
+| Model gain, 0.5 and 1 GHz LO | 33.66, 33.84 dB | at least 26 dB (own row) | model bench, model |
 | Model in-band IIP3, 1 GHz LO | -10.6 dBm | at least -18 dBm (stretch) | model bench, model |
 
-The rows at 0.5 GHz, the bandwidth, the model and the whole-receiver
-mismatch rows were last run before the bypass transmission gates, the offset
-servo's catch pair and the 0.36 Mohm CG gate filter were added (datasheet,
-Section 5.1).
-
 The settling time is the ready time: the later of the operating point within
-2% and the end of the pulse that bypasses the auxiliary gate resistors, which
-is the later event at every corner. The image rejection and the output offset
+2% and the end of the bypass of the auxiliary gate resistors. The bypass holds
+while the supply, the reference or the auxiliary gates' bias moves, so the
+receiver starts in any order of its supplies, reference and nc_en (datasheet,
+Section 7). The image rejection and the output offset
 are set by mismatch; the datasheet (Section 5.3) sets the whole-receiver
 samples beside the short bench that CI samples, and gives the ripple and
 emission at every corner (Section 5.4).
