@@ -1,7 +1,9 @@
 # =============================================================================
-# conftest.py: package path, wrdata writer and spoiled records
+# conftest.py: package path, records and the post command
 # =============================================================================
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,6 +28,13 @@ def write_dat(path, columns):
     lines += [row_format % tuple(row) for row in values]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+def run_post(bench, folder):
+    """Run measure/post.py for one bench on the records in folder."""
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, str(MEASURE / "post.py"), bench], cwd=ROOT,
+                          env=environment, text=True, capture_output=True)
 
 
 def garble(path, index, target=None):

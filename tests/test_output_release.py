@@ -2,14 +2,11 @@
 # test_output_release.py: recovery after a forced low state, synthetic records
 # =============================================================================
 
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import MEASURE, ROOT, garble
+from conftest import garble, run_post
 from devmfrx_meas import MeasureError, read_table
 from devmfrx_meas import output_release
 
@@ -139,16 +136,10 @@ def test_garbled_record(dat):
 
 # ---- command line -----------------------------------------------------------
 
-def run_script(folder):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(MEASURE / "post.py"), "output_release"], cwd=ROOT,
-                          env=environment, text=True, capture_output=True)
-
-
 def test_script_prints_every_figure(dat, tmp_path):
     record(dat)
     operating_point(dat)
-    result = run_script(tmp_path)
+    result = run_post("output_release", tmp_path)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["settle_ns", "held_cm_mv", "m2p_gate_rise_mv"]
@@ -156,6 +147,6 @@ def test_script_prints_every_figure(dat, tmp_path):
 
 def test_script_fails_without_operating_point(dat, tmp_path):
     record(dat)
-    result = run_script(tmp_path)
+    result = run_post("output_release", tmp_path)
     assert result.returncode == 1
     assert "output_release_op.dat: file not found" in result.stderr

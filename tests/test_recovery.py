@@ -2,14 +2,11 @@
 # test_recovery.py: settling and ready time after the enable edge and a supply loss
 # =============================================================================
 
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import MEASURE, ROOT, garble
+from conftest import garble, run_post
 from devmfrx_meas import MeasureError, read_table
 from devmfrx_meas import enable_edge, supply_loss
 
@@ -260,19 +257,13 @@ def test_loss_garbled_record(dat):
 
 # ---- command line -----------------------------------------------------------
 
-def run_script(name, folder):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(MEASURE / "post.py"), name], cwd=ROOT,
-                          env=environment, text=True, capture_output=True)
-
-
 def test_scripts_print_every_figure(dat, tmp_path):
     loss_record(dat)
     operating_point(dat, "supply_loss_op.dat")
     enable_record(dat)
     operating_point(dat, "enable_edge_op.dat")
     for name in ("enable_edge", "supply_loss"):
-        result = run_script(name, tmp_path)
+        result = run_post(name, tmp_path)
         assert result.returncode == 0, result.stderr
         names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
         assert names == ["settle_ns", "ready_ns", "bypass_fired", "bypass_us"]
@@ -282,6 +273,6 @@ def test_scripts_fail_without_operating_point(dat, tmp_path):
     loss_record(dat)
     enable_record(dat)
     for name in ("enable_edge", "supply_loss"):
-        result = run_script(name, tmp_path)
+        result = run_post(name, tmp_path)
         assert result.returncode == 1
         assert f"{name}_op.dat: file not found" in result.stderr

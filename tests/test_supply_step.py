@@ -2,14 +2,11 @@
 # test_supply_step.py: ready time after a supply step and back
 # =============================================================================
 
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import MEASURE, ROOT, garble
+from conftest import garble, run_post
 from devmfrx_meas import MeasureError, read_table
 from devmfrx_meas import supply_step
 
@@ -181,16 +178,10 @@ def test_garbled_record(dat):
 
 # ---- command line -----------------------------------------------------------
 
-def run_post(folder):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(MEASURE / "post.py"), "supply_step"], cwd=ROOT,
-                          env=environment, text=True, capture_output=True)
-
-
 def test_post_prints_every_figure(dat, tmp_path):
     record(dat)
     operating_points(dat)
-    result = run_post(tmp_path)
+    result = run_post("supply_step", tmp_path)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["ready_step_ns", "ocm_min_step_v", "idd_max_step_ma",
@@ -201,7 +192,7 @@ def test_post_fails_without_the_held_operating_point(dat, tmp_path):
     record(dat)
     operating_points(dat)
     (tmp_path / "supply_step_held_op.dat").unlink()
-    result = run_post(tmp_path)
+    result = run_post("supply_step", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "supply_step_held_op.dat: file not found" in result.stderr
