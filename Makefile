@@ -92,14 +92,23 @@ CROSSINGS     := ff_hot_1v62 ss_cold_1v98 sf_typ fs_typ sf_cold fs_cold sf_hot f
                  tt_rc_high tt_rc_low
 CROSSING_LOS  := 5e8 1e9
 CROSSING_LOSS := 1 2 3
+CROSSING_STARTS := power_up slow_ramp late_ref
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS), \
                      $(CROSSING_LOS:%=build/crossings/conversion.$(corner).%.log) \
                      $(CROSSING_LOSS:%=build/crossings/supply_loss.$(corner).%.log) \
-                     $(foreach bench,stability noise startup enable_edge, \
+                     $(CROSSING_STARTS:%=build/crossings/startup.$(corner).%.log) \
+                     $(foreach bench,stability noise enable_edge supply_step, \
                          build/crossings/$(bench).$(corner).log))
 
+# The start-up bench runs one case a log, as its rows do.
+crossing_start_power_up  := --at t_ramp=200e-9 --at t_ref=0
+crossing_start_slow_ramp := --at t_ramp=200e-6 --at t_ref=0
+crossing_start_late_ref  := --at t_ramp=20e-9 --at t_ref=50e-6
+
 crossing_part = $(word $1,$(subst ., ,$*))
-crossing_at   = $(if $(filter conversion,$(call crossing_part,1)),f_lo,loss_case)
+crossing_at   = $(if $(filter startup,$(call crossing_part,1)), \
+                    $(crossing_start_$(call crossing_part,3)), \
+                    --at $(if $(filter conversion,$(call crossing_part,1)),f_lo,loss_case)=$(call crossing_part,3))
 
 crossings: $(CROSSING_LOGS)
 	$(PYTHON) sweeps/crossings_table.py sweeps/crossings.toml $(CROSSING_LOGS) \
@@ -110,7 +119,7 @@ crossings: $(CROSSING_LOGS)
 build/crossings/%.log: netlists
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(call crossing_part,1) --corner $(call crossing_part,2) \
-	    $(if $(call crossing_part,3),--at $(crossing_at)=$(call crossing_part,3)) \
+	    $(if $(call crossing_part,3),$(crossing_at)) \
 	    --schematic --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
 
 # ---- start-up matrix, outside CI ---------------------------------------------

@@ -1316,8 +1316,10 @@ that the supply and temperature ranges allow and the locked corners do not
 cover (``make crossings``, sweeps/crossings.txt, schematic): ff at 1.62 V and
 85 C with low passives, ss at 1.98 V and -40 C with high passives, sf and fs at
 1.8 V and -40, 27 and 85 C, and tt with passives high and low. Conversion at
-both LOs, stability, noise, start-up, the enable edge and the three
-supply-loss cases meet every row there. The least margins are listed below.
+both LOs, stability, noise, the start-up bench in its three cases (200 ns
+power-up, 200 us ramp, ibias 50 us late), the enable edge, the three
+supply-loss cases and the supply step meet every row there. The least
+margins are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1332,32 +1334,43 @@ supply-loss cases meet every row there. The least margins are listed below.
      - -10.39
      - ff, 1.62 V, 85 C, 0.5 GHz
    * - Estimated NF, 10 MHz and 1 MHz IF (dB)
-     - 4.57 and 5.89
+     - 4.57 and 5.90
      - ff, 1.62 V, 85 C
    * - Neutralising loop margin (dB)
-     - 7.97
+     - 7.96
      - ss, 1.98 V, -40 C
    * - CMFB phase margin (deg)
-     - 53.9
+     - 53.2
      - fs, -40 C
    * - Switch conduction and overlap (%)
      - 24.1 and 0.38
      - ff 1.62 V 85 C, and sf -40 C, 1 GHz
-   * - Operating point within 2% after nc_en rises (us)
-     - 10.60
-     - fs, 85 C
-   * - Settling (ready) time after power-up, nc_en and a supply loss (us)
-     - 12.74, 12.76 and 12.73
-     - ss, 1.98 V, -40 C
+   * - Settling (ready) time after power-up and a supply loss (us)
+     - 21.23 and 20.98
+     - tt with high passives
+   * - Settling (ready) time after nc_en rises (us)
+     - 14.56
+     - sf, 27 C
    * - End of the power-up bypass (us)
-     - 8.18 to 12.92
-     - ff 1.62 V 85 C to ss 1.98 V -40 C
+     - 7.22 to 21.41
+     - tt with low to tt with high passives
+   * - Ready time after a 200 us ramp and after ibias 50 us late (us)
+     - 21.05 and 16.66
+     - fs, 85 C
+   * - Ready time after the 0.18 V step and the step back (us)
+     - 17.41 and 14.26
+     - fs at -40 C, and fs at 27 C
    * - Emission at 4 f_lo (dBm)
      - -37.6
      - ff, 1.62 V, 85 C, 1 GHz
    * - Ripple at f_lo, differential (mV peak)
-     - 90.2
+     - 90.4
      - tt with low passives, 0.5 GHz
+
+The bypass control's timer runs from a mirror of ibias into a MIM capacitor
+and its copy's time constant is a res_high_po resistor into a MIM capacitor,
+so the power-up bypass is longest with high passives (21.41 us, against the
+25 us limit of power_up_bypass).
 
 10. Real-number model
 ---------------------

@@ -71,13 +71,48 @@ def read_log(text, name, config):
             "figures": figures, "verdicts": verdicts}
 
 
+def point_values(point):
+    values = {}
+    for item in point:
+        key, _, value = item.partition("=")
+        values[key] = float(value)
+    return values
+
+
+def fits(row, values):
+    """True when every parameter of the row's at holds one of its values in the run."""
+    for key, allowed in row.get("at", {}).items():
+        allowed = allowed if isinstance(allowed, list) else [allowed]
+        if key not in values or not any(abs(values[key] - float(value)) <= 1e-9 * abs(float(value))
+                                        for value in allowed):
+            return False
+    return True
+
+
+def applies(row, run, config):
+    """True when the row judges this run's case.
+
+    A row with at judges the runs that fit it. A row without at judges the
+    bench's default case, so it judges a run with parameters only when no
+    row of the same bench with at fits that run.
+    """
+    values = point_values(run["point"])
+    if "at" in row:
+        return fits(row, values)
+    if not values:
+        return True
+    prefix = f"{run['bench']}."
+    return not any(other["figure"].startswith(prefix) and "at" in other and fits(other, values)
+                   for other in config["rows"])
+
+
 def judged(run, config, name):
-    """Pair every figure with the verdicts of its rows."""
+    """Pair every figure with the verdicts of the rows that judge its case."""
     marked = []
     for figure, value in run["figures"]:
         notes = []
         for row in config["rows"]:
-            if row["figure"] != f"{run['bench']}.{figure}":
+            if row["figure"] != f"{run['bench']}.{figure}" or not applies(row, run, config):
                 continue
             if "samples" in row:
                 notes.append((row["name"], "not run, sampled row"))
@@ -145,6 +180,7 @@ def format_table(logs, config):
     runs.sort(key=lambda run: (benches.index(run["bench"]),
                                corners.index(run["corner"]), point_key(run["point"])))
 
+    width = max([12] + [len(" ".join(point_words(run["point"]))) + 2 for run in runs])
     lines = [HEADER, "#"]
     lines += corner_lines(config, {run["corner"] for run in runs})
     lines += ["#",
@@ -152,7 +188,7 @@ def format_table(logs, config):
               "# verdict from signoff. A range gives the least and greatest of a",
               "# bench's values in one run.",
               "",
-              f"{'bench':<12}{'corner':<14}{'at':<12}figures"]
+              f"{'bench':<12}{'corner':<14}{'at':<{width}}figures"]
 
     misses = []
     for run in runs:
@@ -165,7 +201,7 @@ def format_table(logs, config):
                     where = " ".join([run["bench"], run["corner"], *point_words(run["point"])])
                     misses.append(f"{where}: row {row}, {run['verdicts'][row][1]}")
         point = " ".join(point_words(run["point"])) or "-"
-        lines.append(f"{run['bench']:<12}{run['corner']:<14}{point:<12}" + ", ".join(items))
+        lines.append(f"{run['bench']:<12}{run['corner']:<14}{point:<{width}}" + ", ".join(items))
 
     lines += ["", "## Misses"]
     lines += misses or ["none"]

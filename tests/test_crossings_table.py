@@ -36,6 +36,17 @@ figure = "stability.tia_gain_margin_db"
 min    = 6
 
 [[spec]]
+name   = "startup"
+figure = "startup.settle_ns"
+max    = 30000
+
+[[spec]]
+name   = "slow_ramp_ready"
+figure = "startup.ready_last_ns"
+max    = 30000
+at     = {t_ramp = 200e-6}
+
+[[spec]]
 name    = "nf_mismatch"
 figure  = "noise.nf_within_7db"
 min     = 0.95
@@ -56,6 +67,10 @@ deck = "stability.sp"
 [[bench]]
 name = "noise"
 deck = "noise.sp"
+
+[[bench]]
+name = "startup"
+deck = "startup.sp"
 
 [[corner]]
 name    = "ff_hot_1v62"
@@ -82,6 +97,20 @@ NOISE = """\
 noise ff_hot_1v62: nf_db=4.5678, nf_within_7db=1
 """
 
+# Every row of the bench is printed at the run's case; only slow_ramp_ready
+# judges the 200 us ramp.
+SLOW_RAMP = """\
+startup ff_hot_1v62 t_ramp=0.0002 t_ref=0: settle_ns=34000, ready_last_ns=16000
+row startup, missed on the schematic: 34000 ns (at most 30000) at ff_hot_1v62 t_ramp=0.0002 t_ref=0.0
+row slow_ramp_ready, met on the schematic: 16000 ns (at most 30000) at ff_hot_1v62 t_ramp=0.0002 t_ref=0.0
+"""
+
+POWER_UP = """\
+startup ff_hot_1v62 t_ramp=2e-07 t_ref=0: settle_ns=3000, ready_last_ns=12000
+row startup, met on the schematic: 3000 ns (at most 30000) at ff_hot_1v62 t_ramp=2e-07 t_ref=0.0
+row slow_ramp_ready, met on the schematic: 12000 ns (at most 30000) at ff_hot_1v62 t_ramp=2e-07 t_ref=0.0
+"""
+
 FAILED = """\
 stability ff_hot_1v62: ngspice: Error: unknown subckt: xtia, Simulation interrupted due to error!; see run.log
 row tia_stability, not measured: 1 of 1 runs gave no value: at ff_hot_1v62
@@ -96,9 +125,9 @@ def config(tmp_path):
 
 
 def test_config_follows_include(config):
-    assert config["benches"] == ["conversion", "stability", "noise"]
+    assert config["benches"] == ["conversion", "stability", "noise", "startup"]
     assert [corner["name"] for corner in config["corners"]] == ["tt", "ff_hot_1v62"]
-    assert len(config["rows"]) == 4
+    assert len(config["rows"]) == 6
 
 
 def test_known_table(config):
@@ -154,3 +183,21 @@ def test_command_line_fails_on_missing_log(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "absent.log" in result.stderr
+
+
+def test_row_with_at_judges_only_its_case(config):
+    table = format_table([("slow.log", SLOW_RAMP), ("power_up.log", POWER_UP)], config)
+    lines = table.splitlines()
+    slow = next(line for line in lines if "t_ramp=0.0002" in line)
+    power_up = next(line for line in lines if "t_ramp=2e-07" in line)
+    assert "ready_last_ns=16000 (slow_ramp_ready met)" in slow
+    assert "settle_ns=34000," in slow and "(startup" not in slow
+    assert "settle_ns=3000 (startup met)" in power_up
+    assert "slow_ramp_ready" not in power_up
+    assert table.endswith("## Misses\nnone\n")
+
+
+def test_default_row_still_misses_in_its_own_case(config):
+    missed = POWER_UP.replace("row startup, met", "row startup, missed")
+    table = format_table([("power_up.log", missed)], config)
+    assert "startup ff_hot_1v62 t_ramp=2e-07 t_ref=0: row startup" in table
