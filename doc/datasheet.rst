@@ -1367,10 +1367,10 @@ margins are listed below.
      - 90.4
      - tt with low passives, 0.5 GHz
 
-The bypass control's timer runs from a mirror of ibias into a MIM capacitor
-and its copy's time constant is a res_high_po resistor into a MIM capacitor,
-so the power-up bypass is longest with high passives (21.41 us, against the
-25 us limit of power_up_bypass).
+The power-up bypass is longest with high passives (21.41 us, against the
+25 us limit of power_up_bypass). The movement detector's copy time constant
+scales with the res_high_po resistance and the MIM capacitance, and the
+timer's on-time with the MIM capacitance.
 
 10. Real-number model
 ---------------------
