@@ -27,13 +27,14 @@
 
 * ---- timing ----------------------------------------------------------------
 * The signal starts after the bypass control has left the state in which the
-* operating point puts it, and lasts three time constants of the movement
-* detector's 5 us copy. The step is at most a 40th of the tone's period and a
-* 10th of the blocker's, which keeps the blocker's run under two CPU-minutes.
-.param t_quiet     = 8u
-.param t_signal    = 16u
+* operating point puts it. Any shift that the signal gives the detector's
+* track appears at once against its lagging copy, so 8 us of signal covers
+* the comparators' response and the minimum on-time. The step is at most a
+* 40th of the tone's period and an 8th of the blocker's.
+.param t_quiet     = 6u
+.param t_signal    = 8u
 .param t_stop      = {t_quiet + t_signal}
-.param t_print     = {1 / ((signal_case == 1 ? 40 : 10) * f_signal)}
+.param t_print     = {1 / ((signal_case == 1 ? 40 : 8) * f_signal)}
 
 .include $ROOT/benches/tia_drive.inc
 

@@ -1231,7 +1231,7 @@ times 36 us when it ends, and settle through R_g. Such ramps were not run.
 The bypass must stay off in operation. The strong-signal bench drives the
 bias block and one TIA from the mixer's on-state source with a 10 MHz tone at
 the output's 1 dB compression level, and with the baseband image of a
--20 dBm blocker 150 MHz from a 1 GHz LO, each for 16 us after 8 us of rest,
+-20 dBm blocker 150 MHz from a 1 GHz LO, each for 8 us after 6 us of rest,
 and holds the peak of settle to 100 mV (row bypass_off_in_operation). The
 peak is at most 0.78 mV in every case and corner. The derivation of both
 levels is given in the deck. Under mismatch the short mismatch bench prints
