@@ -513,12 +513,12 @@ The mismatch rows run 40 samples with fixed seeds.
      - at most 30 (own row)
      - 14.99
    * - Peak of settle under a strong tone or blocker, worse case (mV)
-     - 0.61
-     - 0.59
-     - 0.78
-     - 0.76
+     - 0.57
+     - 0.40
+     - 0.73
+     - 0.64
      - at most 100 (own row)
-     - 99.22
+     - 99.27
    * - Gain at 1 MHz against 10 MHz IF, TIA with the mixer's source (dB)
      - -0.003
      - 0.013
@@ -1233,7 +1233,7 @@ bias block and one TIA from the mixer's on-state source with a 10 MHz tone at
 the output's 1 dB compression level, and with the baseband image of a
 -20 dBm blocker 150 MHz from a 1 GHz LO, each for 8 us after 6 us of rest,
 and holds the peak of settle to 100 mV (row bypass_off_in_operation). The
-peak is at most 0.78 mV in every case and corner. The derivation of both
+peak is at most 0.73 mV in every case and corner. The derivation of both
 levels is given in the deck. Under mismatch the short mismatch bench prints
 whether settle is low at its operating point, because a movement detector
 whose offset exceeded its window would hold the bypass on: it is low in 40

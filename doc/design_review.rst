@@ -693,15 +693,29 @@ blocks from their schematics; the start-up matrix runs on the schematic.
 CI cost by configuration and bench
 ----------------------------------
 
-The table below is the one that the final CI run above printed at its end
-(``sweeps/cpu_table.py`` over signoff's run folders, build/signoff/NAME). A
-run is one tool invocation: an ngspice deck and its post script count as two,
-and a planted fault counts the runs of its nested sign-off. Run-minutes are
-each run's time from its command file to the last write of its log; every run
-is single-threaded, and in this run they add up to the CPU time within a few
-per cent (101.4 run-minutes against 101.2 CPU-minutes of user time). The netlist builds, the layout and the tests
-(51 s) are outside the table. Whole-receiver mismatch samples, corner
-crossings, two-tone IIP3 and the sweeps run outside CI, in their make targets.
+The table below is the one that the final CI run printed at its end
+(``.ci/run`` in a fresh clone of commit 93029d2 with an empty HOME, 8 cores,
+nothing else running; ``sweeps/cpu_table.py`` over signoff's run folders,
+build/signoff/NAME). A run is one tool invocation: an ngspice deck and its
+post script count as two, and a planted fault counts the runs of its nested
+sign-off. Run-minutes are each run's time from its command file to the last
+write of its log, and every run is single-threaded. The run took 25 min 27 s
+and 165.2 CPU-minutes of user time (166.1 run-minutes); the netlist builds,
+the layout and the tests (58 s) are outside the table. Whole-receiver
+mismatch samples, corner crossings, the start-up matrix, two-tone IIP3 and
+the sweeps run outside CI, in their make targets.
+
+That is about 10% above the 150 CPU-minutes that case B3 set. The benches
+added for start-up in any order (strong_signal, supply_step, the two new
+start-up cases, output_release and the fault one_sided_snap) take about 17
+run-minutes. The rest of the rise from 101 CPU-minutes comes from the larger
+circuit: the bias block's bypass control adds 48 devices and the TIA's
+transmission gates, inverters and catch pair add 10 per TIA, and a conversion
+run at tt took 239 s of CPU time against 203 s with the earlier bias block
+and the new TIA (a run outside CI, two runs at once). A first CI run of this
+design took 182 CPU-minutes; the strong-signal bench's record was then cut
+from 16 to 8 us of signal. No row was dropped or run at fewer corners to
+save time.
 
 .. list-table::
    :header-rows: 1
@@ -713,63 +727,79 @@ crossings, two-tone IIP3 and the sweeps run outside CI, in their make targets.
    * - devmfrx
      - spec/model
      - 8
-     - 29.0
+     - 41.4
    * - devmfrx
      - spec/conversion
      - 16
-     - 21.4
+     - 30.2
    * - devmfrx
      - spec/bandwidth
      - 8
-     - 16.7
+     - 25.1
    * - devmfrx
      - spec/mismatch
      - 80
-     - 9.4
+     - 14.7
    * - devmfrx
      - spec/noise
      - 164
-     - 6.7
+     - 11.7
    * - devmfrx
      - spec/supply_loss
      - 24
+     - 9.0
+   * - devmfrx
+     - spec/startup
+     - 24
+     - 6.7
+   * - devmfrx
+     - spec/strong_signal
+     - 8
      - 5.8
    * - devmfrx
      - faults/swapped_lo_phases
      - 5
-     - 2.9
+     - 4.2
    * - devmfrx
      - faults/narrow_switches
      - 12
-     - 2.3
+     - 3.1
    * - devmfrx
-     - spec/model_fit
-     - 8
-     - 2.1
+     - faults/one_sided_snap
+     - 12
+     - 3.0
    * - devmfrx
      - spec/enable_edge
      - 8
-     - 2.1
+     - 2.9
    * - devmfrx
-     - spec/startup
+     - spec/model_fit
      - 8
-     - 1.8
+     - 2.8
+   * - devmfrx
+     - spec/supply_step
+     - 8
+     - 2.7
    * - devmfrx
      - spec/stability
      - 8
-     - 0.4
+     - 0.6
    * - devmfrx
      - cells
      - 2
-     - 0.0
+     - 0.1
+   * - devmfrx_tia
+     - spec/output_release
+     - 8
+     - 1.2
    * - devmfrx_tia
      - drc
      - 2
-     - 0.4
+     - 0.5
    * - devmfrx_tia
      - spec/stability
      - 8
-     - 0.3
+     - 0.4
    * - devmfrx_tia
      - faults/open_mirror_drain
      - 3
@@ -784,5 +814,5 @@ crossings, two-tone IIP3 and the sweeps run outside CI, in their make targets.
      - 0.0
    * - all
      - every tool run
-     - 370
-     - 101.4
+     - 422
+     - 166.1

@@ -66,7 +66,7 @@ extracted ones.
 | Ready time after ibias arrives 50 us late | 10.17 us (19.86 us at ff_cold) | at most 30 us (own row) | startup bench, extracted TIA |
 | Ready time after a 0.18 V supply step, and after the step back | 12.33, 7.30 us (15.01 us worst) | at most 30 us (own rows) | supply_step bench, extracted TIA |
 | Ready time over the start-up matrix (112 runs, four corners) | 21.3 us worst, no miss | 30 us | `make startup-matrix`, schematic |
-| Peak of settle under a strong tone or blocker | 0.61 mV (0.78 mV worst) | at most 100 mV (own row) | strong_signal bench, extracted TIA |
+| Peak of settle under a strong tone or blocker | 0.57 mV (0.73 mV worst) | at most 100 mV (own row) | strong_signal bench, extracted TIA |
 | Model gain against transistors, 0.5 and 1 GHz LO | 0.30, 0.11 dB | at most 1 dB | model bench, model and extracted TIA |
 | Model gain, 0.5 and 1 GHz LO | 33.66, 33.84 dB | at least 26 dB (own row) | model bench, model |
 | Model in-band IIP3, 1 GHz LO | -10.6 dBm | at least -18 dBm (stretch) | model bench, model |
