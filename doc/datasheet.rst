@@ -993,8 +993,8 @@ does, since the servo's catch pair keeps the M2P bias when the outputs fall
 The estimated NF against IF is plotted below with cancellation on and off
 (``make nf-sweep``, the noise bench's source and formula at 10 points per
 decade, extracted TIA). Its 10 MHz points equal the noise bench's nf_db at
-every corner. With cancellation on the NF is lowest near 10 to 16 MHz (3.05
-to 4.87 dB) and rises to 4.23 to 7.15 dB at 100 MHz, as the auxiliary path's
+every corner. With cancellation on the NF is lowest near 10 to 16 MHz (3.06
+to 4.87 dB) and rises to 4.23 to 7.16 dB at 100 MHz, as the auxiliary path's
 gain rolls off. At ss_hot it passes 6.5 dB between 79 and 100 MHz. The NF rows
 are held at 10 MHz and at 1 MHz, so the figure above 79 MHz at ss_hot is
 information only. With cancellation off the NF is 7.0 to 10.0 dB at 10 MHz.
