@@ -9,7 +9,9 @@ PYTHON   ?= python3
 LEAVES   := devmfrx_mixer devmfrx_lo_buffer devmfrx_tia devmfrx_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# drawn_block.toml holds the corners that the drawn blocks' configurations
+# include, and is no configuration itself.
+CONFIGS  := $(filter-out %.limits.toml signoff/drawn_block.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists test model-lint signoff check conversion ntr-sweep schematic-run noise-shares iip3 nf-sweep mismatch plots clean
 
@@ -192,20 +194,26 @@ mismatch: netlists layout
 	mv build/mismatch/mismatch.txt sweeps/mismatch.txt
 	@sed -n '/^## Whole/,$$p' sweeps/mismatch.txt
 
-# ---- layout of the I-channel TIA --------------------------------------------
-# Magic draws the cell in build/layout in a second or two, so the GDS is always
-# redrawn. The PNG for the datasheet is made from that GDS by KLayout.
+# ---- layouts -----------------------------------------------------------------
+# Magic draws each block in build/layout in seconds, so every GDS is always
+# redrawn, the leaves first and the macro (layout/devmfrx.tcl), which reads
+# them, last. The PNGs for the datasheet are made from the GDS by KLayout.
 .PHONY: layout layout-png
 
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
+DRAWN       := $(filter $(LEAVES),$(basename $(notdir $(wildcard layout/devmfrx_*.tcl)))) \
+               $(if $(wildcard layout/devmfrx.tcl),devmfrx)
 
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/devmfrx_tia.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/devmfrx_tia.tcl < /dev/null > magic.log 2>&1
-	@test -s build/layout/devmfrx_tia.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@for cell in $(DRAWN); do \
+	    rm -f build/layout/$$cell.gds; \
+	    echo "magic: layout/$$cell.tcl"; \
+	    (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1); \
+	    test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 layout-png: layout
 	$(KLAYOUT_PY) layout/plot_layout.py build/layout/devmfrx_tia.gds \
