@@ -1,5 +1,5 @@
 * ============================================================================
-* devmfrx.spice: receiver top level and estimated wire loads
+* devmfrx.spice: receiver top level
 * ============================================================================
 
 .subckt devmfrx rf lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n ibias nc_en
@@ -25,25 +25,5 @@ xtiaq    bb_90 bb_270 bbq_p bbq_n bb_90 bb_270 cm_q cm_q
 * ---- bias ------------------------------------------------------------------
 xbias    ibias nc_en bn_cg_i bn_aux_i bp_aux_i bn_cm_i
 +        bn_cg_q bn_aux_q bp_aux_q bn_cm_q settle vdd vss   devmfrx_bias
-
-* ---- wire loads, 0.15 fF/um of route ----------------------------------------
-* rf: 150 um plus the Cdc bottom plate
-cw_rf     rf      vss   222f
-cw_g0     g_0     vss   12f
-cw_g90    g_90    vss   12f
-cw_g180   g_180   vss   12f
-cw_g270   g_270   vss   12f
-
-* ---- wire loads between the mixer, the TIAs and the next stage --------------
-* The routes to and from the drawn TIA's pins lie outside its extracted cell,
-* so they stay.
-cw_bb0    bb_0    vss   15f
-cw_bb90   bb_90   vss   15f
-cw_bb180  bb_180  vss   15f
-cw_bb270  bb_270  vss   15f
-cw_bbip   bbi_p   vss   7.5f
-cw_bbin   bbi_n   vss   7.5f
-cw_bbqp   bbq_p   vss   7.5f
-cw_bbqn   bbq_n   vss   7.5f
 
 .ends devmfrx
