@@ -98,13 +98,19 @@ proc mos {name gen x y nf w l args} {
     set ring [expr {[string match *pfet* $gen] ? 0.83 : 0.785}]
     set ::mos($name) [list $x $y $nf $w $l $ring]
 }
-proc sdx {name k} {
+# The generator stretches the finger pitch of multi-finger devices with gates
+# under 0.185 um as if they were 0.19 um long, to keep the contacts clear.
+proc pitch {name} {
     lassign $::mos($name) x y nf w l
-    expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}
+    expr {($nf > 1 && $l < 0.185 ? 0.19 : $l) + 0.29}
+}
+proc sdx {name k} {
+    lassign $::mos($name) x y nf
+    expr {$x + ($k - $nf / 2.0) * [pitch $name]}
 }
 proc gx {name j} {
-    lassign $::mos($name) x y nf w l
-    expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}
+    lassign $::mos($name) x y nf
+    expr {$x + ($j + 0.5 - $nf / 2.0) * [pitch $name]}
 }
 proc ytop {name} { lassign $::mos($name) x y nf w; expr {$y + $w / 2.0} }
 proc ybot {name} { lassign $::mos($name) x y nf w; expr {$y - $w / 2.0} }

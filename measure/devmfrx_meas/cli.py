@@ -21,6 +21,7 @@ DATA_FILES = {
     "mismatch":       ["mismatch_op.dat", "mismatch_ac.dat", "mismatch_lo.dat"],
     "two_tone":       ["two_tone.dat"],
     "output_release": ["output_release.dat", "output_release_op.dat"],
+    "lo_buffer":      ["lo_buffer.dat"],
 }
 
 
