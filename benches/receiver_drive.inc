@@ -2,8 +2,6 @@
 * receiver_drive.inc: supplies, LO phases and loads of the receiver
 * ============================================================================
 
-.include $ROOT/spice/devmfrx.spice
-
 .param t_lo    = {1 / f_lo}
 .param t_edge  = {50e-12 / 0.6}
 .param t_high  = {t_lo / 4 - t_edge}

@@ -2,8 +2,6 @@
 * rest_drive.inc: receiver with the LO at rest, for settling runs
 * ============================================================================
 
-.include $ROOT/spice/devmfrx.spice
-
 * The deck gives vsup, vsuplo, vsupref, the reference current into ref_in and
 * en_src their waveforms.
 
