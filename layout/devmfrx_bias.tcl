@@ -243,7 +243,7 @@ set rail_n1 1.0
 set ch1_y0  [expr {$rail_n1 + 3.57 + 0.8}]
 set ch1_top [tracks ch1 $ch1_y0 {
     ibias pb sb_i sb_q nc_en nc_en_b - pbcg
-    sa_i|sa_q bn_cg_i bn_cg_q
+    sa_i|sa_q bn_cg_i bn_cg_q bn_cm_i|bn_cm_q - - -
     bp_aux_i|bp_aux_q - - - bn_aux_i|bn_aux_q - - - bn_cg_i:e|bn_cg_q:e
 }]
 set rail_p1 [expr {$ch1_top + 0.8 + 11.66}]
@@ -278,7 +278,7 @@ set ch2_y0  [expr {$rail_n2 + 3.57 + 0.8}]
 set ch2_top [tracks ch2 $ch2_y0 {
     ibias mov_up mov_dn ref_low por_ramp nc_en_b - nc_en por_1 - por_2
     settle - sup_low sup_ok vss ref_mid nor_mid snap_up_b snap_dn_b
-    u_a d_a bu_b bd_b pb sa_i sa_q bn_cm_i bn_cm_q bn_cm_i:e|bn_cm_q:e
+    u_a d_a bu_b bd_b pb sa_i sa_q bn_cm_i bn_cm_q
 }]
 set rail_p2 [expr {$ch2_top + 0.8 + 5.66}]
 
@@ -490,8 +490,10 @@ proc jumper {chan net x} {
 }
 jumper ch1 bn_cg_i -33.0
 jumper ch1 bn_cg_q 33.0
-jumper ch2 bn_cm_i -20.9
-jumper ch2 bn_cm_q 20.9
+
+# bn_cm comes down to the other outputs, so each side's four pads stand together
+link bn_cm_i -95.0 {ch1 ch2}
+link bn_cm_q 95.0 {ch1 ch2}
 
 # ---- pads ------------------------------------------------------------------
 proc pad_m4 {name x y} {
@@ -510,7 +512,7 @@ foreach {side suffix} {-1 i 1 q} {
     edge_pad bn_cg_$suffix  ch1 bn_cg_$suffix:e $side
     edge_pad bn_aux_$suffix ch1 bn_aux_$suffix $side
     edge_pad bp_aux_$suffix ch1 bp_aux_$suffix $side
-    edge_pad bn_cm_$suffix  ch2 bn_cm_$suffix:e $side
+    edge_pad bn_cm_$suffix  ch1 bn_cm_$suffix $side
     foreach {net y} [list vss $rail_n1 vdd $rail_p1] {
         set x [expr {$side * 109.3}]
         via2 $x $y
