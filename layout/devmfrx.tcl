@@ -18,10 +18,12 @@ snap internal
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# The cut needs exactly 1.18 um of via4, so the contact is drawn 1.2 um to
+# stay whole when an edge rounds to the grid.
 proc via4 {x y} {
     pad m4 $x $y 0.6 0.6
     pad m5 $x $y 0.8 0.8
-    pad via4 $x $y 0.59 0.59
+    pad via4 $x $y 0.6 0.6
 }
 
 # Down from met5 to the layer of a leaf's net
@@ -41,9 +43,9 @@ proc leaf_pin {cell name} {
     load $cell
     box values 0 0 0 0
     findlabel $name
-    lassign [box values] x1 y1 x2 y2
+    lassign [box values] x1 y1
     load devmfrx
-    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    list $x1 $y1
 }
 proc leaf_box {cell} {
     load $cell
@@ -70,6 +72,7 @@ proc net_label {name layer x y} {
     label $name c $layer
 }
 proc pin {name layer x y} {
+    pad $layer $x $y 0.8 0.8
     net_label $name $layer $x $y
     magic::port make
 }
@@ -127,8 +130,8 @@ place devmfrx_tia   xtiai [expr {$x_tiai + $tia_x1}] [expr {$y_tia + $tia_y1}]
 place devmfrx_tia   xtiaq [expr {$x_tiaq + $tia_x1}] [expr {$y_tia + $tia_y1}] 1
 
 # One buffer above each switch gate pad
-foreach phase {0 90 180 270} {
-    lassign [leaf_pin devmfrx_mixer g_$phase] gx gy
+foreach {phase pad} {0 g_0 90 g_90 180 g_180 270 g_270} {
+    lassign [leaf_pin devmfrx_mixer $pad] gx gy
     set x_buf($phase) [expr {$x_mix + $gx}]
     place devmfrx_lo_buffer xbuf$phase [expr {$x_buf($phase) + $buf_x1}] [expr {$y_buf + $buf_y1}]
 }
@@ -139,7 +142,7 @@ foreach phase {0 90 180 270} {
 
 # Stacks from met5 onto each TIA net, at points of the TIA's own metal with
 # no other metal above them up to met4. cms lies under the C_ntr tracks, so
-# a met2 stub leads it out to x = -61 first.
+# a met2 stub leads it out from x = -1 to x = -61 first.
 set tia_access {
     vss     m2  -100.0   0.8
     vss     m2   -48.0   0.8
@@ -205,8 +208,8 @@ foreach side {-1 1} {
         set x [tia_x $side $lx]
         set y [expr {$y_tia + $ly}]
         if {$net eq "cms"} {
-            via1 [tia_x $side 0] $y
-            wire m2 0.26 [tia_x $side 0] $y $x $y
+            via1 [tia_x $side -1.0] $y
+            wire m2 0.26 [tia_x $side -1.0] $y $x $y
         }
         drop_to $layer $x $y
         set r $row($net)
