@@ -98,13 +98,16 @@ proc mos {name gen x y nf w l args} {
     set ring [expr {[string match *pfet* $gen] ? 0.83 : 0.785}]
     set ::mos($name) [list $x $y $nf $w $l $ring]
 }
+# The generators keep fingers at least 0.48 um apart, so gates under
+# 0.19 um sit further apart than l + 0.29.
+proc pitch {l} { expr {max($l + 0.29, 0.48)} }
 proc sdx {name k} {
     lassign $::mos($name) x y nf w l
-    expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}
+    expr {$x + ($k - $nf / 2.0) * [pitch $l]}
 }
 proc gx {name j} {
     lassign $::mos($name) x y nf w l
-    expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}
+    expr {$x + ($j + 0.5 - $nf / 2.0) * [pitch $l]}
 }
 proc ytop {name} { lassign $::mos($name) x y nf w; expr {$y + $w / 2.0} }
 proc ybot {name} { lassign $::mos($name) x y nf w; expr {$y - $w / 2.0} }
