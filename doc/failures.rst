@@ -24,6 +24,14 @@ sign-off runs use, the same device runs at ff_cold with and without mismatch
 run is unknown. Every final size was run at all four corners, and that pairing
 is not used.
 
+**Source and drain joined in the drawn switches.** The first extraction of the
+drawn mixer found the common-node and baseband strips of every switch half on
+one net. The layout helpers placed the strips at a pitch of l + 0.29 um, but
+the kit's generators keep fingers at least 0.48 um apart, so at L 0.15 um each
+via pad fell 0.04 um further off its strip per finger until it reached the
+next one. The helpers now use max(l + 0.29, 0.48) um, which matches the
+generator at L 0.15, 0.18, 0.2, 0.25 and 0.5 um.
+
 2. LO buffer
 ------------
 
