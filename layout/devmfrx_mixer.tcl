@@ -50,17 +50,18 @@ set notch_bar  [expr {$cdc_y0 + 2 * $cdc_row + $cdc_w + $strap_end + 0.8}]
 # first), so each switch has its halves on a diagonal about the quad centre.
 set sw_nf      15                        ;# fingers of each half
 set sw_w       4.0                       ;# finger width
-set quad_x     9.935
 set quad_y1    104.0
 set quad_pitch [expr {$sw_w + 2.6}]
 
 # ---- lanes on the axis -----------------------------------------------------
-# Gates on met3, baseband on met4, the common node on met4 at +/-4.4. Each
-# switch half reaches its lanes on met2 from its inner side.
-array set lane_g {0 -1.35 90 -0.45 180 0.45 270 1.35}
-array set lane_b {0 -2.3 90 2.3 180 -3.3 270 3.3}
-set lane_rfi   4.4
-set half_edge  5.5
+# Gates on met3 between vss shields, baseband on met4, the common node on
+# met4 at +/-5.7. Each switch half reaches its lanes on met2 from its inner
+# side.
+array set lane_g {0 -2.1 90 -0.7 180 0.7 270 2.1}
+set lane_shield {-2.8 -1.4 0 1.4 2.8}
+array set lane_b {0 -3.6 90 3.6 180 -4.6 270 4.6}
+set lane_rfi   5.7
+set quad_x     11.235                    ;# 6.8 um from the axis to a half's ring
 
 # ---- pads --------------------------------------------------------------------
 set pad_half   1.25
@@ -68,12 +69,6 @@ array set pad_g {0 -45.0 90 -15.0 180 15.0 270 45.0}
 set y_vss      8.0
 
 proc quad_y {row} { expr {$::quad_y1 + ($row - 1) * $::quad_pitch} }
-
-proc seq {from to {step 1}} {
-    set list {}
-    for {set i $from} {$i <= $to} {incr i $step} { lappend list $i }
-    return $list
-}
 
 # ============================================================================
 # Capacitors
@@ -155,7 +150,7 @@ proc cn_strap {xc j} {
 }
 
 proc cn_side {low high bar_x_low bar_x_high} {
-    global cn_low cn_high cn_pitch cn_row cn_w strap_end edge bar_low bar_high pad_half
+    global cn_low cn_high cn_pitch cn_row cn_w strap_end edge bar_low bar_high
     set xc [cn_array $low $cn_low]
     cn_array $high $cn_high
 
@@ -179,7 +174,6 @@ proc cn_side {low high bar_x_low bar_x_high} {
         }
         rect m4 -$edge [expr {$ybar - 1.0}] [expr {$xend + 0.15}] [expr {$ybar + 1.0}]
     }
-    return $xc
 }
 
 # ============================================================================
@@ -192,7 +186,7 @@ proc cn_side {low high bar_x_low bar_x_high} {
 # baseband bus runs below the common-node bus, and on the Q side both are the
 # other way round, so that the stubs of a row never meet in the lanes.
 proc half {name row phase} {
-    global quad_x lane_g lane_b lane_rfi half_edge sw_nf sw_w
+    global quad_x lane_g lane_b lane_rfi sw_nf sw_w
     set y [quad_y $row]
     set m sw$name
     mos $m sky130_fd_pr__nfet_01v8 -$quad_x $y $sw_nf $sw_w 0.15
@@ -263,14 +257,14 @@ foreach side {0 1} {
     set high [expr {$side ? 90 : 0}]
     set xl [expr {$side ? -$lane_b($low) : $lane_b($low)}]
     set xh [expr {$side ? -$lane_b($high) : $lane_b($high)}]
-    set xc [cn_side cn$low cn$high $xl $xh]
+    cn_side cn$low cn$high $xl $xh
     wire m4 0.3 $xl [expr {[quad_y 2] - 1.3}] $xl $bar_low
     wire m4 0.3 $xh [expr {[quad_y 1] - 1.3}] $xh $bar_high
 
     # vss: outer risers of the quad, across above it and up into the C_N plates
     set xr [expr {-$quad_x - 5.0}]
     set lowest [expr {$side ? "sw01" : "sw900"}]
-    wire m2 0.3 $xr [expr {[ringbot $lowest] - 0.15}] $xr $y_vss_run
+    wire m2 0.3 $xr [expr {[ringbot $lowest] - 0.9}] $xr $y_vss_run
     wire m2 0.3 $xr $y_vss_run -8.0 $y_vss_run
     set y_tongue [expr {$cn_low + $cn_w / 2.0}]
     wire m2 0.3 -8.0 $y_vss_run -8.0 $y_tongue
@@ -297,9 +291,18 @@ tap_side -$xe [expr {$height - 0.5}] $xe [expr {$height - 0.5}]
 tap_side -$xe 0.5 -$xe [expr {$height - 0.5}]
 tap_side $xe 0.5 $xe [expr {$height - 0.5}]
 
+# ---- vss shields between the gate lanes, tied below the quad ------------------
+set y_tie [expr {[ringbot sw900] - 0.9}]
+set x_riser [expr {$quad_x + 5.0}]
+wire m2 0.3 -$x_riser $y_tie $x_riser $y_tie
+foreach x $lane_shield {
+    via2 $x $y_tie
+    wire m3 0.3 $x $y_tie $x [expr {$bar_high + 1.1}]
+}
+
 # ---- gate lanes: equal length from each pad to the quad ------------------------
-# Each route is 43.65 um across and drops the same height. The inner pads
-# lie 29.1 um nearer the axis, so their runs turn back once above the outer
+# Each route is 42.9 um across and drops the same height. The inner pads
+# lie 28.6 um nearer the axis, so their runs turn back once above the outer
 # ones to make up the difference.
 set y_pad [expr {$height - $pad_half}]
 set y_outer [expr {$bar_high + 2.0}]
@@ -325,17 +328,15 @@ foreach phase {0 90 180 270} {
 }
 
 # ---- ports -----------------------------------------------------------------
-set y_bb_low  $bar_low
-set y_bb_high $bar_high
 port rf     m4 0 $pad_half
 port g_0    m4 $pad_g(0) $y_pad
 port g_90   m4 $pad_g(90) $y_pad
 port g_180  m4 $pad_g(180) $y_pad
 port g_270  m4 $pad_g(270) $y_pad
-port bb_0   m4 [expr {-$edge + $pad_half}] $y_bb_high
-port bb_180 m4 [expr {-$edge + $pad_half}] $y_bb_low
-port bb_90  m4 [expr {$edge - $pad_half}] $y_bb_high
-port bb_270 m4 [expr {$edge - $pad_half}] $y_bb_low
+port bb_0   m4 [expr {-$edge + $pad_half}] $bar_high
+port bb_180 m4 [expr {-$edge + $pad_half}] $bar_low
+port bb_90  m4 [expr {$edge - $pad_half}] $bar_high
+port bb_270 m4 [expr {$edge - $pad_half}] $bar_low
 port vss    m4 [expr {-$edge + $pad_half}] $y_vss
 port vss    m4 [expr {$edge - $pad_half}] $y_vss
 port rfi    m4 -$lane_rfi [expr {$notch_bar + 5.0}]

@@ -29,6 +29,12 @@ proc wire {layer width x1 y1 x2 y2} {
     }
 }
 
+proc seq {from to {step 1}} {
+    set list {}
+    for {set i $from} {$i <= $to} {incr i $step} { lappend list $i }
+    return $list
+}
+
 proc pad {layer x y hx hy} {
     rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
