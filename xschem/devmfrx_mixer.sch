@@ -23,7 +23,7 @@ T {33 units of 30 x 30 um, 60.05 pF at tt (1.820 pF each): 5.3 ohm at 0.5 GHz.} 
 T {48 units of 25 x 25 um gave 60.79 pF, 34 units would give 61.87 pF.} 160 -750 0 0 0.2 0.2 {}
 T {The generator draws units up to 30 um, which packs the largest capacitor best.} 160 -730 0 0 0.2 0.2 {}
 T {Bottom plate (c1, metal3) on rf, top plate on rfi.} 160 -710 0 0 0.2 0.2 {}
-T {Its 0.2 pF to substrate only loads the 50 ohm pin there.} 160 -690 0 0 0.2 0.2 {}
+T {Its 0.48 pF to substrate as drawn only loads the 50 ohm pin there.} 160 -690 0 0 0.2 0.2 {}
 T {On rfi it would be shared between phases at every edge.} 160 -670 0 0 0.2 0.2 {}
 T {Switches and N-path capacitors} 0 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M0 L=0.15 W=120 nf=30 mult=1
