@@ -2,7 +2,7 @@
 * mixer_ron.sp: on-resistance of each mixer path, rf to bb
 * ============================================================================
 
-* v_bb is the TIA input level in the conversion bench at tt.
+* v_bb is near the TIA input level, 0.39 V at tt and 0.33 V at ss_hot.
 .param v_bb  = 0.4
 .param f_ac  = 10e6
 
