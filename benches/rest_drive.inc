@@ -26,3 +26,17 @@ cl_ip    bbi_p  0  0.5p
 cl_in    bbi_n  0  0.5p
 cl_qp    bbq_p  0  0.5p
 cl_qn    bbq_n  0  0.5p
+
+* ---- auxiliary gate probes ----------------------------------------------------
+* The settling runs watch the four auxiliary gates of each TIA. A sourced
+* control file names no inner net, since a drawn macro's extraction names
+* them apart from the schematic, so these sources copy each gate onto a node
+* of the testbench. They draw no current.
+bprobe_g2np_i  probe_g2np_i  0  v = v(xdut.xtiai.g2np)
+bprobe_g2pp_i  probe_g2pp_i  0  v = v(xdut.xtiai.g2pp)
+bprobe_g2nn_i  probe_g2nn_i  0  v = v(xdut.xtiai.g2nn)
+bprobe_g2pn_i  probe_g2pn_i  0  v = v(xdut.xtiai.g2pn)
+bprobe_g2np_q  probe_g2np_q  0  v = v(xdut.xtiaq.g2np)
+bprobe_g2pp_q  probe_g2pp_q  0  v = v(xdut.xtiaq.g2pp)
+bprobe_g2nn_q  probe_g2nn_q  0  v = v(xdut.xtiaq.g2nn)
+bprobe_g2pn_q  probe_g2pn_q  0  v = v(xdut.xtiaq.g2pn)
