@@ -44,16 +44,24 @@ def rows(text):
 
 def test_sums_every_capacitor_on_a_net(tmp_path):
     table = rows(format_table(*write(tmp_path)))
-    assert table["rf"] == [222.0, 150.5]
-    assert table["g_0"] == [12.0, 2.5]
+    assert table["rf"] == [222.0, 150.0, 0.5]
+    assert table["g_0"] == [12.0, 2.0, 0.5]
 
 
 def test_units_and_order(tmp_path):
     extraction = EXTRACTED.replace("150f", "0.3p").replace("2.0e-15", "4f")
     table = rows(format_table(*write(tmp_path, extraction=extraction)))
-    assert table["rf"][1] == pytest.approx(300.5)
-    assert table["g_0"][1] == pytest.approx(4.5)
+    assert table["rf"][1:] == pytest.approx([300.0, 0.5])
+    assert table["g_0"][1:] == pytest.approx([4.0, 0.5])
     assert list(table) == ["rf", "g_0"]
+
+
+def test_ground_and_coupling_are_kept_apart_in_either_order(tmp_path):
+    extraction = EXTRACTED.replace("C0 rf vss 150f", "C0 vss rf 150f").replace(
+        "C1 rf g_0 0.5f", "C1 g_0 rf 3f")
+    table = rows(format_table(*write(tmp_path, extraction=extraction)))
+    assert table["rf"][1:] == pytest.approx([150.0, 3.0])
+    assert table["g_0"][1:] == pytest.approx([2.0, 3.0])
 
 
 def test_net_missing_from_extraction_fails(tmp_path):
