@@ -177,11 +177,12 @@ build/startup_matrix/%.log: netlists
 	    $(SCHEMATIC) -j 1 --out build/startup_matrix/$* > $@ 2>&1 || true
 
 # ---- whole-receiver mismatch samples, outside CI ----------------------------
-# Conversion runs at tt and 1 GHz with the extracted TIA, set beside the short
+# Conversion runs at tt and 1 GHz on the extracted macro, set beside the short
 # mismatch bench that CI samples. The conversion record ends 252 ns after the
 # LO starts, before the offset servo acts, so the same samples run again with
 # the bias block's bypass held on (sweeps/hold_bypass.py), which lets the
-# servo settle within the record; only their offsets are read. Results, misses
+# servo settle within the record; only their offsets are read. The held bias
+# block is a schematic, so those samples run on the schematics. Results, misses
 # included, are recorded in sweeps/mismatch.txt. A miss makes signoff sim exit
 # 1, so its status is ignored and the table script fails instead on a sample
 # that gave no figures.
@@ -196,7 +197,7 @@ mismatch: netlists layout
 	-signoff sim sweeps/mismatch.toml conversion --corner tt --at f_lo=1e9 \
 	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/receiver > build/mismatch/receiver.log 2>&1
 	-signoff sim sweeps/mismatch.toml conversion --corner tt --at f_lo=1e9 \
-	    -D netlists=build/mismatch/held_netlists \
+	    $(SCHEMATIC) -D netlists=build/mismatch/held_netlists \
 	    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/held > build/mismatch/held.log 2>&1
 	-signoff sim signoff/devmfrx.toml mismatch --corner tt --at f_lo=1e9 \
 	    --samples 40 -j $(MISMATCH_JOBS) --out build/mismatch/short > build/mismatch/short.log 2>&1

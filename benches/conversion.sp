@@ -9,6 +9,10 @@
 .param p_dbm   = -50
 .param v_emf   = {sqrt(8 * 50 * 1e-3 * pow(10, p_dbm / 10))}
 
+* A step limit of 10 ps holds gain, S11 and the conduction window at their
+* 5 ps values; 20 ps moves the gain by about 0.02 dB and the window by 0.1%.
+.param t_step_max = 10p
+
 * ---- RF source --------------------------------------------------------------
 vrf      rf_emf  0       dc 0 sin(0 {v_emf} {f_rf})
 rrf      rf_emf  rf_src  50
@@ -24,6 +28,7 @@ xrep     rep_s vdd rep_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=30
 * ---- parameter vectors ------------------------------------------------------
 .csparam flo_value = {f_lo}
 .csparam fif_value = {f_if}
+.csparam step_value = {t_step_max}
 
 .save v(rf) i(vrfsense) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 + v(xdut.g_0) v(xdut.g_90) v(xdut.g_180) v(xdut.g_270)
@@ -42,10 +47,8 @@ echo "switch threshold $vth_value V at $bb_value V"
 
 * The switches' gate charge lifts each baseband node while it conducts, which
 * no operating point holds, so the output common mode settles for about
-* 150 ns after the LO starts. The IF period on record starts there. A step
-* limit of 10 ps holds gain, S11 and the conduction window at their 5 ps
-* values; 20 ps does not.
-tran 5p 252n 150n 10p
+* 150 ns after the LO starts. The IF period on record starts there.
+tran 5p 252n 150n $&step_value
 let rf    = v(rf)
 let irf   = i(vrfsense)
 let ip    = v(bbi_p)

@@ -2,6 +2,12 @@
 * receiver_drive.inc: supplies, LO phases and loads of the receiver
 * ============================================================================
 
+* ---- solver ------------------------------------------------------------------
+* KLU solves the flat macro's transients about a quarter faster than the
+* default sparse solver, with the same figures to the last printed digit.
+* These benches run no .noise, which KLU breaks.
+.option klu
+
 .param t_lo    = {1 / f_lo}
 .param t_edge  = {50e-12 / 0.6}
 .param t_high  = {t_lo / 4 - t_edge}

@@ -2,6 +2,12 @@
 * rest_drive.inc: receiver with the LO at rest, for settling runs
 * ============================================================================
 
+* ---- solver ------------------------------------------------------------------
+* KLU solves the flat macro's transients about a quarter faster than the
+* default sparse solver, with the same figures to the last printed digit.
+* These benches run no .noise, which KLU breaks.
+.option klu
+
 * The deck gives vsup, vsuplo, vsupref, the reference current into ref_in and
 * en_src their waveforms.
 

@@ -38,6 +38,10 @@
 
 .include $ROOT/benches/tia_drive.inc
 
+* KLU solves this transient faster than the default solver, with the same
+* figures; the bench runs no .noise, which KLU breaks.
+.option klu
+
 * ---- source EMF ------------------------------------------------------------
 vsig_p   sig_p    0        dc 0 sin(0 {v_signal} {f_signal} {t_quiet})
 vsig_n   sig_n    0        dc 0 sin(0 {-v_signal} {f_signal} {t_quiet})

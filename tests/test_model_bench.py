@@ -97,6 +97,18 @@ def test_spice_run_prints_its_values(tmp_path):
     assert echoed(output, ["half"], "divider")["half"] == pytest.approx(0.9)
 
 
+def test_override_replaces_the_decks_default(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\n.param scale = 1000\nv1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 {scale}\n"
+                    ".control\nop\nlet half = v(b)\necho \"half = $&half\"\n.endc\n")
+    run = runs(tmp_path)
+    plain = echoed(run.spice("plain", deck.name), ["half"], "plain")["half"]
+    changed = echoed(run.spice("changed", deck.name, overrides={"scale": 3000.0}),
+                     ["half"], "changed")["half"]
+    assert plain == pytest.approx(0.9)
+    assert changed == pytest.approx(1.35)
+
+
 def test_spice_error_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("* broken\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n")

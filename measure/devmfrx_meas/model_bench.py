@@ -69,14 +69,20 @@ class Runs:
             raise MeasureError(f"{log_name}: {command[0]} exited with {finished.returncode}")
         return finished.stdout
 
-    def spice(self, name, deck, parameters=None):
-        """Run a bench deck under the corner's header and cells, with parameters."""
+    def spice(self, name, deck, parameters=None, overrides=None):
+        """Run a bench deck under the corner's header and cells, with parameters.
+
+        Parameters come ahead of the deck; overrides follow it, so they
+        replace the deck's own defaults.
+        """
         lines = [f"* model bench: {name}",
                  f".include {self.header}",
                  f".include {self.netlist}"]
         for key, value in (parameters or {}).items():
             lines.append(f".param {key} = {value:.12g}")
         lines.append(f".include {self.root / deck}")
+        for key, value in (overrides or {}).items():
+            lines.append(f".param {key} = {value:.12g}")
         lines.append(".end")
         wrapper = self.folder / f"{name}.sp"
         wrapper.write_text("\n".join(lines) + "\n")
@@ -167,8 +173,13 @@ def model_gain(table, f_lo, f_if):
     return 20 * math.log10(abs(output) / abs(pin))
 
 
+# The agreement row needs the gain alone, within far less than its 1 dB, so
+# the whole receiver runs with the 20 ps step limit, about a quarter faster.
+RECEIVER_STEP = 20e-12
+
+
 def transistor_gain(runs):
-    runs.spice("model_receiver", "benches/conversion.sp")
+    runs.spice("model_receiver", "benches/conversion.sp", overrides={"t_step_max": RECEIVER_STEP})
     figures = dict(conversion.measure(read_table(runs.folder / "conversion.dat")))
     return figures["gain_db"]
 
