@@ -232,7 +232,26 @@ where it occurred.
 met3 (capm.11) caught the first spacing between the two C_ntr, and it sets the
 via row under the capacitor field 1.45 um below the field.
 
-6. Benches
+6. Macro layout
+---------------
+
+**Via cuts lost to rounding.** The first macro's LVS left the TIAs' vss and
+one bp_aux line open, although every via4 was drawn. A leaf's pad was read as
+the centre of its label box, half a grid step off, so some 1.18 um via4
+contacts rounded to 1.175 um and Magic wrote no cut into them. Pads are now
+read at the label's corner, and each via4 contact is drawn 1.2 um.
+
+**CM sense pad with a notch.** The via that leads cms out of each TIA first
+landed on the axis, where the H-shaped met1 pad has a notch, so cms and cmi
+stayed apart. The via now sits 1 um off the axis.
+
+**Probes in a sourced control file.** The settling benches read the TIAs'
+auxiliary gates in a control file that ngspice sources at run time, where no
+inner net is renamed for a flat extraction, so the macro's first start-up
+run found no such vector. Behavioural sources in the drive include now copy
+each gate onto a testbench node.
+
+7. Benches
 ----------
 
 **Linearised record held only time.** ngspice 45's ``linearize`` with no
@@ -291,7 +310,7 @@ made a late reference a copy of the supply ramp delayed by t_ref. With a
 1 ms ramp the reference then never came within 1% inside the record, so the
 ready time was undecided. A late reference now rises in 200 ns.
 
-7. Real-number model
+8. Real-number model
 --------------------
 
 **Window taken as time above threshold.** The first window was the share of
