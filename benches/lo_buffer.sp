@@ -15,10 +15,12 @@ rlo      lo_src  in  100
 xdut     in  g  vddlo  0  devmfrx_lo_buffer
 
 * ---- one mixer switch and its gate route ------------------------------------
+* The route is the macro's extracted gate-net capacitance, to vss and to other
+* nets together, lumped to ground.
 vbb      bb  0   {v_bb}
 xsw      bb  g   bb  0   sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=30
 +        ad=17.4 as=18.56 pd=128.7 ps=137.28 nrd=0.0024 nrs=0.0024
-croute   g   0   12f
+croute   g   0   75f
 
 * ---- switch threshold replica -----------------------------------------------
 * The same replica as the conversion bench's, on at vdd with its channel at

@@ -133,8 +133,9 @@ in Sections 4 to 7.
      - 8 units of 25 x 25 um (10.1 pF) per baseband node
    * - devmfrx_lo_buffer
      - Two inverters
-     - 15/5 um then 42/14 um (pfet/nfet); first stage skewed to widen the
-       conduction window at the slow corners
+     - 24/8 um then 96/32 um (pfet/nfet), sized for the drawn gate route
+       (75 fF); first stage skewed to widen the conduction window at the slow
+       corners
    * - devmfrx_tia
      - M1, nfet_01v8_lvt
      - W 75 um, L 0.25 um, 0.15 mA, gm1 + gmb about 3.3 mS

@@ -46,6 +46,14 @@ first assumed), so balanced edges gave about 21% conduction. The first stage is
 skewed to widen the pulse at half supply to about 27%, which gives 22.9%
 conduction at ss_cold and 0.4% overlap at ff_cold.
 
+**Conduction too short on the drawn route.** The buffer was sized for an
+estimated 12 fF of gate route, but the macro's extraction gives each gate net
+about 74 fF (52 fF to vss, since the mixer's gate lanes run between vss
+shields, and 22 fF to other nets). With that load the window at ss_cold fell to
+20.9% on the buffer bench and 21.4% in the receiver. Both inverters were
+scaled up at the same 3 to 1 pfet/nfet ratio, to 24/8 um and 96/32 um, which
+gives 23.5% at ss_cold at 1 GHz, 23.2% at 1.1 GHz and 24.9% at ff_cold.
+
 3. TIA
 ------
 
