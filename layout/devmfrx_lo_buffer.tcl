@@ -66,7 +66,8 @@ foreach y [list $y_vss $y_vddlo] {
 # ============================================================================
 
 # The output-stage buses carry the switch gate's charging current, peaks of
-# 6 mA and 1.5 mA rms at ff_cold, so every stripe gets two rows of vias.
+# 13 mA and 2.7 mA rms at ff_cold, so every stripe and the trunk get two rows
+# of vias.
 proc wide_bus {name regions y x_end} {
     set xs [list $x_end]
     foreach k $regions { lappend xs [sdx $name $k] }
@@ -111,7 +112,10 @@ foreach {name side top bottom} [list mp2 -1 [seq 1 11 2] [seq 0 10 2] \
 # ---- output trunk down the axis --------------------------------------------
 rect m3 [expr {-$out_width / 2.0}] 0 [expr {$out_width / 2.0}] [expr {$y_drn_n2 + 0.6}]
 foreach y [list $y_drn_p2 $y_drn_n2] {
-    foreach x {-0.6 0 0.6} { via2 $x $y }
+    foreach x {-0.6 0 0.6} {
+        via2 $x [expr {$y - 0.3}]
+        via2 $x [expr {$y + 0.3}]
+    }
 }
 
 # ============================================================================
