@@ -106,6 +106,55 @@ neutralising capacitors' baseband plates (nt_p, nt_n, joined to in_p, in_n)
 and the common-mode sense (cms joined to cmi). They are ports only so that the
 stability bench can break those loops on a bare TIA.
 
+The drawn macro (Section 8) has every port as a pin at its edge, as listed
+below, with the origin at its lower left corner. Its abstract is
+lef/devmfrx.lef (``make lef``, written by Magic from the macro), and
+xschem/devmfrx.sym is a symbol with the pins in port order whose netlist is
+the SPICE top level, so a chip schematic can place the receiver when its
+library path holds xschem/. The leaves' netlists come from ``make netlists``
+(build/xschem) or from the macro's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 46
+
+   * - Pin
+     - Edge
+     - Layer
+     - Place (um)
+   * - rf
+     - bottom
+     - met5
+     - x 417.9 to 421.9, a 4 um strap on the mixer's axis
+   * - lo_0, lo_90, lo_180, lo_270
+     - top
+     - met4
+     - x 374.9, 404.9, 434.9, 464.9, one above each buffer
+   * - vddlo
+     - top
+     - met4
+     - x 360.4 to 363.4
+   * - bbi_p, bbi_n
+     - left
+     - met4
+     - y 358.7 and 361.2
+   * - bbq_p, bbq_n
+     - right
+     - met4
+     - y 358.7 and 361.2
+   * - ibias, nc_en
+     - bottom
+     - met4
+     - x 389.9 and 449.9
+   * - vdd
+     - bottom
+     - met5
+     - x 283.4 and 556.4, one in each gap beside the mixer
+   * - vss
+     - bottom
+     - met5
+     - x 287.9 and 551.9, one in each gap beside the mixer
+
 3. Blocks
 ---------
 
@@ -289,13 +338,12 @@ bench (``signoff sim signoff/devmfrx.toml startup``, the run that
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives every row of the specification and of the project at
-each corner. All figures are from the benches of signoff/devmfrx.toml run
-one by one with ``signoff sim`` at the four corners, which makes the same runs
-as ``signoff run`` (``make check``), with the extracted netlist of the drawn
-I-channel TIA in both channels and the other blocks from their schematics with
-the estimated wire loads of the top level. The sign-off prints these rows as met on the
-schematic, because the mixer, the LO buffers and the bias block are not drawn.
-Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml. The
+each corner. All figures are from the final CI run of
+``signoff run signoff/devmfrx.toml`` (``make check``), on the flat extraction
+of the drawn macro wherever a bench holds the receiver, and on the drawn
+leaves' own extractions where it holds a leaf alone (noise, stability, strong
+signal, mismatch and the model's block runs). values.csv labels these rows as
+met on the extraction. Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml. The
 last column is the smallest distance to the limit over the corners and LOs.
 The mismatch rows run 40 samples with fixed seeds.
 
@@ -1247,6 +1295,64 @@ mode was 0.805 V.
 8. Layout
 ---------
 
+The receiver is one macro, ``devmfrx`` (layout/devmfrx.tcl, ``make layout``),
+of 839.7 x 481.6 um. The mixer sits on the axis with its RF pin on the bottom
+edge, the I TIA on its left and the Q TIA, the same cell flipped, on its
+right, so the macro is a mirror image about the mixer's axis except inside the
+mixer's common-centroid quad and the bias block. The four LO buffers stand in
+a row over the mixer's gate pads, fed from the lo_* pins on the top edge, and
+the bias block sits under the mixer. Every leaf keeps met5 free, and the
+macro's wires run on met4 across and met5 up and down above the leaves:
+
+- Each TIA net is reached by a via stack onto the TIA's own metal, at a point
+  with no other metal above it up to met4, and a met5 drop runs from there
+  straight down under the TIA. cms lies under the C_ntr tracks and leaves on
+  a met2 stub first.
+- Under each TIA, met4 rows run at the heights of the bias block's side pads
+  (bn_cg, bn_aux, bp_aux, bn_cm, vdd, vss) and, in the band between the bias
+  block and the mixer, settle, the CM join (cms to cmi) and the two baseband
+  rows. nt_p and in_p share the bb_0 row, nt_n and in_n the bb_180 row, and
+  both rows start at the outer input, so the pair is alike. The Q side is the
+  mirror image.
+- The baseband pairs rise in the gap between each TIA and the mixer on met5
+  to the mixer's side pads. The gap also carries a vss and a vdd strap from
+  pins on the bottom edge. vddlo is a separate strap across the buffers from
+  its own pin on the top edge, and vss is one net that taps the substrate in
+  every leaf.
+- Each TIA's outputs rise on met5 over the TIA's own half and run on met4
+  along its top edge to the outer edge, so no output route of one channel runs
+  beside a baseband route of the other.
+- The RF feed is a 4 um met5 strap from the bottom edge over the bias block
+  to the mixer's rf pad.
+
+The leaves are drawn by short scripts of their own, which share the drawing
+helpers of layout/draw.tcl:
+
+- Mixer (layout/devmfrx_mixer.tcl, 240 x 282 um). C_dc is 33 units of
+  30 x 30 um at the bottom, its bottom plate on rf, in seven columns of five
+  with the two top units of the centre column left out. The eight switch
+  halves (W 60 um, 15 fingers each) stand in that notch, four rows by two,
+  with each switch's halves on a diagonal about the common node. The gate
+  lanes run on met3 down the axis with vss shields between them, at equal
+  length and with the same neighbours, and the four C_N arrays of 4 x 2 units
+  sit above C_dc beside their switches.
+- LO buffer (layout/devmfrx_lo_buffer.tcl, 18 x 30 um), placed four times.
+  The first inverter stands above the last, pfets left of the axis, with
+  vddlo and vss straps from edge to edge.
+- Bias block (layout/devmfrx_bias.tcl, 220 x 155.6 um). Devices stand in
+  three stripes of an NMOS row, a routing channel and a PMOS row. The mirrors
+  of ibias are interdigitated rows with dummies at both ends, each output
+  centred on the diode it copies and the I and Q outputs of a kind
+  interleaved, the comparators' input pairs stand side by side with one
+  orientation, and C_por, the movement detector's copy capacitor and the
+  high-value res_high_po_0p35 snakes lie in a band along the top.
+
+The figures below are from the final CI run (``signoff run`` on each
+configuration, extracted layouts), which also runs DRC (KLayout and Magic, no
+violation), LVS (match) and C-only extraction of every drawn block.
+
+@@LAYOUT_TABLE@@
+
 The I-channel TIA is drawn by one Magic Tcl script (layout/devmfrx_tia.tcl,
 ``make layout``) that places the kit's device generators and wires them
 explicitly. The two half circuits are mirror images about one vertical axis.
@@ -1295,8 +1401,8 @@ unconnected).
      - 0.74 us (ss_cold)
 
 The drawn TIA's own row is judged on the TIA alone, with its four bias
-currents from the testbench at the bias block's nominal values, because the
-bias block is not drawn. Its worst margin is 0.12 dB below the receiver's
+currents from the testbench at the bias block's nominal values, because its
+configuration holds the TIA alone. Its worst margin is 0.12 dB below the receiver's
 (8.97 dB at ss_cold). Of the 9.72 fF of output coupling, 9.69 fF is the met3
 to met4 overlap under the other half's C_ntr unit itself, and the servo's
 tracks add the rest. Magic counts that
@@ -1690,8 +1796,10 @@ tests/. The model has its own tests in Icarus: the textbook gain of an ideal
 25% mixer into a transimpedance, the I/Q order, the transfer curve's
 harmonics, the step size, and a missing or garbled parameter file.
 
-Four planted faults are [[fault]] entries, each a patch applied to a copy of
-the project. They are listed below.
+Six planted faults are [[fault]] entries, each a patch applied to a copy of
+the project. A slip of a drawn block patches its layout script together with
+its schematic, so LVS still matches and the extraction carries it. They are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1701,12 +1809,14 @@ the project. They are listed below.
      - Slip
      - Caught by
    * - swapped_lo_phases
-     - The 90 and 270 degree LO phases swapped at the mixer
-     - function_typical row (image rejection)
+     - The 90 and 270 degree LO phases swapped at the mixer, in the top level
+       and in the macro's layout, whose buffers of those phases then sit over
+       each other's gate pads
+     - function_typical row (image rejection), on the extracted macro
    * - narrow_switches
-     - The mixer switches entered at W 12 um in 3 fingers, a tenth of their
-       width. The model's r_on rises from 9.56 to 92.1 ohm at tt, and its
-       gain falls from 33.86 to 26.76 dB at 1 GHz (23.98 dB at ss_hot).
+     - The mixer switches entered at W 12 um in 2 fingers, a tenth of their
+       width, in the schematic and the mixer's layout script.
+       @@NARROW@@
      - model_gain row (the model_fit command, which fits and runs the model
        without the whole receiver), at ss_hot
    * - open_mirror_drain
@@ -1714,22 +1824,24 @@ the project. They are listed below.
      - LVS of the drawn TIA
    * - one_sided_snap
      - The bias block's down-going snap switch on the gate of its up-going
-       twin, so after a fall of the supply the movement detector's copy
-       returns through 4 Mohm alone. The ready time after the 0.18 V step
-       is 33.7 us at tt and 37.5 us at ff_cold instead of 12.3 and 13.9 us.
-     - supply_step_ready row, at tt and ff_cold
+       twin, in the schematic and the bias block's layout script, so after a
+       fall of the supply the movement detector's copy returns through
+       4 Mohm alone. @@SNAP@@
+     - supply_step_ready row
+   * - open_bias_row
+     - The macro's met4 row that carries bn_cm from the bias block to both
+       TIAs left out
+     - LVS of the macro (signoff/devmfrx_top.toml)
 
-Nothing is listed in signoff/pending. The following are not covered. The
-mixer, the LO buffers and the bias block are not drawn, so their wiring is
-estimated, and the sign-off labels the receiver's rows as met on the
-schematic. The Q-channel TIA is the I-channel's extracted netlist, and its own
-layout and the on-chip generation of the LO phases are later work. The NF is
-an estimate (Section 6) and is held only at 1 and 10 MHz. Image rejection,
-the output offsets and the bypass's state under mismatch are held on the
-short mismatch bench at tt and 1 GHz alone; whole-receiver samples run
+Nothing is listed in signoff/pending. The following are not covered. The NF
+is an estimate (Section 6) and is held only at 1 and 10 MHz. Image
+rejection, the output offsets and the bypass's state under mismatch are held
+on the short mismatch bench at tt and 1 GHz alone; whole-receiver samples run
 outside CI (``make mismatch``, Section 5.3), and were last run before the
-start-up repairs of Section 7. Supply ramps slower than the movement
-detector's threshold (about 1.7 ms for 1.8 V) were not run, and the start-up
-matrix runs on the schematic outside CI. IIP3 on transistors is run at tt
-and 1 GHz only, outside CI. The model covers the
+start-up repairs of Section 7 and before the macro was drawn. The start-up
+matrix and the corner crossings run on the schematics outside CI and were
+last run before the macro was drawn. Supply ramps slower than the movement
+detector's threshold (about 1.7 ms for 1.8 V) were not run. IIP3 on
+transistors is run at tt and 1 GHz only, outside CI. Antenna rules and the
+current density of the macro's wires are not checked. The model covers the
 receiver with cancellation on, in the IF band (Section 10).

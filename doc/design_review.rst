@@ -690,6 +690,92 @@ blocks from their schematics; the start-up matrix runs on the schematic.
        start-up row keeps its own figure, from the supply at 90%.
      - The ready-time rows and the start-up matrix use that count.
 
+The receiver drawn as one macro
+-------------------------------
+
+The mixer, the LO buffer and the bias block were then drawn, each by a short
+Magic script with a configuration of its own, and a top-level script
+(layout/devmfrx.tcl) placed them with two copies of the TIA into one macro,
+``devmfrx``. Every locked row that instantiates the receiver now runs on one
+flat extraction of the macro, with every inter-block wire drawn. B1 comes
+from the review of the plan. The other cases were found while drawing and on
+the first runs of the macro, at the four locked corners with
+``signoff sim signoff/devmfrx.toml BENCH`` on the extracted macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and result so far
+   * - B1
+     - Once the mixer and the top level are drawn, the faults narrow_switches
+       (a patch of the mixer's schematic) and swapped_lo_phases (a patch of
+       spice/devmfrx.spice) no longer reach the simulation, which runs on the
+       extraction of the layout scripts, and the 13 ideal wire-load
+       capacitors of spice/devmfrx.spice fail the macro's LVS.
+     - high
+     - The wire loads moved to benches/wire_loads.inc, which make splices
+       into build/wired/devmfrx.spice, the receiver of every schematic run
+       (``--schematic -D top=build/wired/devmfrx.spice``, make's SCHEMATIC
+       flags). narrow_switches patches the mixer's schematic and its layout
+       script alike (build ``make netlists layout``), and swapped_lo_phases
+       the top level and the macro's script alike, which place the 90 and
+       270 degree buffers over each other's gate pads, so LVS matches and
+       the extraction carries each slip. A new layout slip of the macro,
+       open_bias_row (the bn_cm row left out), is caught by the macro's LVS.
+     - @@B1_COVER@@
+   * - D5
+     - The drawn C_dc (33 units of 30 x 30 um, its bottom plate on rf as the
+       schematic has it) loads the RF pin with 495 fF to substrate, against
+       the 222 fF that the estimate allowed for the route and the plate. With
+       the estimate still counted on top, S11 at ss_cold and 1 GHz was
+       -8.44 dB, 0.44 dB inside the limit.
+     - medium
+     - The estimate leaves the extracted runs (B1), and the bottom plate
+       stays on rf: on the common node it would be shared between the four
+       phases at every edge. The RF feed is a met5 strap of 4 um over the
+       bias block, 156 um long.
+     - s11 row: @@S11_COVER@@
+   * - D6
+     - The mixer's gate lanes run between vss shields, which keep the four
+       gates apart (image rejection at ss_hot and 0.5 GHz rose from 65 to
+       83 dB with them), and each drawn gate net carries 88 fF of wiring
+       against the 12 fF estimate. The conduction window at the switch gates
+       fell to 21.36% at ss_cold and 1 GHz, below the 22% that the rows were
+       met with and that the LO generator must hold at 1.1 GHz.
+     - medium
+     - The LO buffer is resized for the drawn route: MP1/MN1 W 24/8 um and
+       MP2/MN2 W 96/32 um (from 15/5 and 42/14 um). Its own row is now
+       loaded with 75 fF of route. At tt this costs about 2 mW of power.
+     - gate_window row (own, at least 22%, buffer alone): 22.76% worst
+       (ss_hot) at 1 GHz and 22.32% at 1.1 GHz. Conversion bench:
+       @@D6_COVER@@
+   * - D7
+     - Drawing the bias block's mirrors as interdigitated rows with dummies
+       needs even finger counts in 13 mirror devices. On the schematic the
+       bypass then ended 3.3 us later after power-up at tt (14.07 against
+       10.78 us).
+     - low
+     - The finger counts follow the layout, with the same widths and lengths.
+       The movement detector's copy node settles sooner on the extraction,
+       so the drawn block releases the bypass at 8.9 us at tt.
+     - Ready-time rows on the macro: @@D7_COVER@@
+   * - D8
+     - The macro is 839.7 x 481.6 um (0.404 mm2), against the plan's
+       0.25 mm2. The bias block (220 x 155.6 um) under the mixer sets the
+       height, and under each TIA 156 um of height carries only the bias and
+       baseband rows.
+     - low
+     - Not changed here. The rows keep the I and Q routes mirror images
+       and short of the TIAs' sensitive nets; a smaller bias block, or the
+       supply decoupling that a chip wants, can fill the space under the
+       TIAs.
+     - Macro area (devmfrx.area_um2 of the top-level configuration).
+
 CI cost by configuration and bench
 ----------------------------------
 
