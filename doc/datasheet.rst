@@ -173,7 +173,7 @@ in Sections 4 to 7.
      - Size and reason
    * - devmfrx_mixer
      - Cdc, cap_mim_m3_1
-     - 48 units of 25 x 25 um (61 pF), bottom plate on rf
+     - 33 units of 30 x 30 um (60.1 pF), bottom plate on rf
    * -
      - Switches, nfet_01v8
      - W 120 um, L 0.15 um, 30 fingers: 10 ohm at tt
@@ -359,40 +359,40 @@ The mismatch rows run 40 samples with fixed seeds.
      - Limit
      - Worst margin
    * - Conversion gain, 0.5 GHz LO (dB)
-     - 33.36
-     - 31.64
-     - 33.67
-     - 34.28
+     - 33.40
+     - 31.68
+     - 33.87
+     - 34.34
      - at least 26
-     - 5.64
+     - 5.68
    * - Conversion gain, 1 GHz LO (dB)
-     - 33.73
-     - 31.82
-     - 33.69
-     - 34.82
+     - 33.77
+     - 31.85
+     - 34.08
+     - 34.87
      - at least 26
-     - 5.82
+     - 5.85
    * - S11, 0.5 GHz LO (dB)
-     - -11.71
-     - -10.13
-     - -11.82
-     - -12.73
+     - -10.57
+     - -9.34
+     - -10.89
+     - -11.20
      - at most -8
-     - 2.13
+     - 1.34
    * - S11, 1 GHz LO (dB)
-     - -12.44
-     - -10.32
-     - -11.61
-     - -13.61
+     - -10.12
+     - -8.68
+     - -9.99
+     - -10.73
      - at most -8
-     - 2.32
+     - 0.68
    * - IF bandwidth, 1 GHz LO (MHz)
-     - 142.2
-     - 132.7
-     - 140.3
-     - 157.6
+     - 135.1
+     - 125.9
+     - 133.5
+     - 150.2
      - at least 50
-     - 82.7
+     - 75.9
    * - In-band peaking (dB)
      - 0.00
      - 0.00
@@ -401,19 +401,19 @@ The mismatch rows run 40 samples with fixed seeds.
      - at most 2
      - 2.00
    * - Estimated DSB NF, 10 MHz IF (dB)
-     - 3.96
-     - 4.87
-     - 3.63
+     - 3.95
+     - 4.86
+     - 3.61
      - 3.08
      - at most 6.5
-     - 1.63
+     - 1.64
    * - Estimated DSB NF, 1 MHz IF (dB)
-     - 5.21
-     - 6.21
-     - 4.86
+     - 5.20
+     - 6.20
+     - 4.83
      - 4.27
      - at most 6.5 (own row)
-     - 0.29
+     - 0.30
    * - Mismatch samples with NF at most 7 dB
      - 40 of 40
      - 40 of 40
@@ -429,19 +429,19 @@ The mismatch rows run 40 samples with fixed seeds.
      - at least 95% (own row)
      - 5 points
    * - NF rise with nc_en low (dB)
-     - 4.56
-     - 5.08
-     - 4.05
+     - 4.57
+     - 5.10
+     - 4.07
      - 3.91
      - at least 2 (tt)
-     - 2.56
+     - 2.57
    * - Image rejection with perfect matching, 1 GHz LO (dB)
-     - 89.5
-     - 87.8
-     - 89.0
-     - 90.4
+     - 87.0
+     - 85.5
+     - 69.8
+     - 59.7
      - at least 30
-     - 57.8
+     - 29.7
    * - Mismatch samples with image rejection at least 30 dB, 1 GHz LO
      - 40 of 40
      - (not sampled)
@@ -457,117 +457,117 @@ The mismatch rows run 40 samples with fixed seeds.
      - at least 95% (own row, tt)
      - 5 points
    * - Differential output offset I, mean -/+ 3 sigma of 40 samples (mV)
-     - -10.18 to 10.84
+     - -10.79 to 9.73
      - (not sampled)
      - (not sampled)
      - (not sampled)
      - within 50 (own row, tt)
      - 39.2
    * - Differential output offset Q, mean -/+ 3 sigma of 40 samples (mV)
-     - -11.60 to 10.82
+     - -13.18 to 11.01
      - (not sampled)
      - (not sampled)
      - (not sampled)
      - within 50 (own row, tt)
-     - 38.4
+     - 36.8
    * - Power at 1 GHz LO (mW)
-     - 18.19
-     - 15.51
-     - 14.31
-     - 20.95
+     - 21.33
+     - 17.97
+     - 16.68
+     - 24.81
      - at most 24 (tt)
-     - 5.81
+     - 2.67
    * - Output CM drift across the conversion record, worse LO (mV)
-     - 1.02
-     - 1.30
-     - 0.65
-     - 0.90
+     - 1.10
+     - 1.39
+     - 0.76
+     - 1.00
      - at most 2 (own row)
-     - 0.70
+     - 0.61
    * - Neutralising loop margin, worse of NC on and off (dB)
      - 10.64
-     - 12.62
-     - 8.97
+     - 12.63
+     - 8.99
      - 9.12
      - at least 6
-     - 2.97
+     - 2.99
    * - CMFB phase margin, worse of NC on and off (deg)
      - 53.7
-     - 60.3
-     - 54.6
-     - 51.2
+     - 60.0
+     - 54.4
+     - 51.1
      - at least 45
-     - 6.2
+     - 6.1
    * - Operating point within 2% after power-up (us)
-     - 3.62
-     - 2.82
-     - 4.36
-     - 4.52
+     - 3.63
+     - 2.83
+     - 4.40
+     - 4.53
      - at most 30
-     - 25.48
+     - 25.47
    * - End of the power-up bypass (us)
-     - 10.78
-     - 7.09
-     - 12.02
-     - 13.96
+     - 8.84
+     - 7.17
+     - 7.99
+     - 12.70
      - 2 to 25 (own row)
-     - 5.09
+     - 5.17
    * - Settling time (ready) after power-up (us)
-     - 10.60
-     - 6.91
-     - 11.84
-     - 13.78
-     - at most 30 (own row)
-     - 16.22
-   * - Settling time (ready) after nc_en rises (us)
-     - 4.56
-     - 3.39
-     - 3.32
-     - 5.49
-     - at most 30 (own row)
-     - 24.51
-   * - Settling time (ready) after a supply loss, worst of three cases (us)
-     - 10.28
-     - 7.12
-     - 11.02
-     - 13.70
-     - at most 30 (own row)
-     - 16.30
-   * - Ready time after a 200 us supply ramp (us)
-     - 18.13
+     - 8.66
+     - 6.99
+     - 7.81
      - 12.52
-     - 13.78
-     - 19.74
      - at most 30 (own row)
-     - 10.26
+     - 17.48
+   * - Settling time (ready) after nc_en rises (us)
+     - 5.70
+     - 4.98
+     - 4.54
+     - 6.18
+     - at most 30 (own row)
+     - 23.82
+   * - Settling time (ready) after a supply loss, worst of three cases (us)
+     - 8.53
+     - 6.34
+     - 6.51
+     - 21.39
+     - at most 30 (own row)
+     - 8.61
+   * - Ready time after a 200 us supply ramp (us)
+     - 14.20
+     - 10.15
+     - 16.91
+     - 12.73
+     - at most 30 (own row)
+     - 13.09
    * - Ready time after ibias arrives 50 us late (us)
-     - 10.17
-     - 15.76
-     - 13.28
-     - 19.86
+     - 10.24
+     - 5.78
+     - 5.30
+     - 6.86
      - at most 30 (own row)
-     - 10.14
+     - 19.76
    * - Ready time after a 0.18 V supply step (us)
-     - 12.33
-     - 11.64
-     - 10.86
-     - 13.86
+     - 5.48
+     - 5.54
+     - 5.50
+     - 5.66
      - at most 30 (own row)
-     - 16.14
+     - 24.34
    * - Ready time after the step back (us)
-     - 7.30
-     - 15.01
-     - 9.43
-     - 11.51
+     - 5.52
+     - 5.57
+     - 5.05
+     - 6.08
      - at most 30 (own row)
-     - 14.99
+     - 23.92
    * - Peak of settle under a strong tone or blocker, worse case (mV)
-     - 0.57
-     - 0.40
-     - 0.73
-     - 0.64
+     - 0.45
+     - 0.33
+     - 0.58
+     - 0.50
      - at most 100 (own row)
-     - 99.27
+     - 99.42
    * - Gain at 1 MHz against 10 MHz IF, TIA with the mixer's source (dB)
      - -0.003
      - 0.013
@@ -576,68 +576,68 @@ The mismatch rows run 40 samples with fixed seeds.
      - at least -1 (own row)
      - 0.984
    * - Supply current of the start-up operating point (mA)
-     - 8.23
-     - 7.89
-     - 7.25
-     - 8.50
+     - 8.21
+     - 7.84
+     - 7.18
+     - 8.52
      - 6.0 to 11.1 (own row)
-     - 1.25
+     - 1.18
    * - Model gain against transistors, 0.5 GHz LO (dB)
-     - 0.30
-     - 0.22
-     - 0.08
-     - 0.33
+     - 0.05
+     - 0.13
+     - 0.29
+     - 0.16
      - at most 1
-     - 0.67
+     - 0.71
    * - Model gain against transistors, 1 GHz LO (dB)
      - 0.11
-     - 0.17
-     - 0.12
      - 0.19
+     - 0.24
+     - 0.14
      - at most 1
-     - 0.81
+     - 0.76
    * - Model gain, 0.5 GHz LO (dB)
-     - 33.66
-     - 31.86
-     - 33.75
-     - 34.61
+     - 33.46
+     - 31.81
+     - 34.14
+     - 34.49
      - at least 26 (own row)
-     - 5.86
+     - 5.81
    * - Model gain, 1 GHz LO (dB)
-     - 33.84
-     - 31.98
-     - 33.81
-     - 35.01
+     - 33.88
+     - 32.05
+     - 34.29
+     - 34.99
      - at least 26 (own row)
-     - 5.98
+     - 6.05
    * - Model in-band IIP3, 1 GHz LO (dBm)
-     - -10.66
-     - -13.92
-     - -11.01
-     - -2.89
+     - -10.16
+     - -13.46
+     - -10.69
+     - -2.30
      - at least -18 (stretch)
-     - 4.08
-
+     - 4.54
 
 The image rejection in the conversion rows is the figure of perfect matching,
-87.1 to 92.5 dB over the corners and both LOs; it is limited by what still
+59.7 to 87.0 dB over the corners and both LOs; it is limited by what still
 settles in the 100 ns record, and it is not the receiver's image rejection,
 which mismatch sets (Section 5.3). The mismatch and offset rows are sampled at
 tt alone, within CI's time. The power figures at ss_hot, ss_cold and ff_cold
 are printed for information, since the limit applies at tt. The model rows
-come from the model itself (Section 10); their transistor side is the same
-run as the conversion gain rows.
+come from the model itself (Section 10); their transistor side is the model
+bench's own whole-receiver run of the conversion bench, at a 20 ps step limit,
+which moves the gain by about 0.02 dB against the conversion rows' 10 ps.
 
 The settling time is the ready time: the later of the operating point coming
-within 2% (the locked start-up row, at most 4.52 us after power-up) and the
+within 2% (the locked start-up row, at most 4.53 us after power-up) and the
 end of the bypass pulse, which is the later event after power-up at every
 corner (Section 7).
 
 .. figure:: if_response.png
 
    Conversion gain from the RF pin to the I output against IF, 1 GHz LO, at
-   the four corners (bandwidth bench of ``signoff run``, extracted TIA; made
-   by ``make plots``).
+   the four corners (bandwidth bench of ``signoff run``, extracted macro;
+   made by ``make plots``).
 
 5.2 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1133,7 +1133,7 @@ current beyond 2% of their values in a separate operating point. The gate
 resistors alone would give time constants near 36 us, beyond the 30 us limit,
 so the bias block holds them bypassed while the supply, the reference or the
 bias lines move (Section 3). Every monitored signal comes within 2% of its
-operating point 2.82 to 4.52 us after the supply reaches 90% (the locked
+operating point 2.83 to 4.53 us after the supply reaches 90% (the locked
 start-up row). The baseband nodes are the last to settle, since the CG gate
 filter's 0.65 us time constant delays the CG bias. The receiver is not ready
 then: while the bypass lasts R_g is shorted by 1 to 17 kohm, the auxiliary
@@ -1142,19 +1142,21 @@ instead of 33.7 dB (the held-bypass conversion runs of ``make mismatch``, on
 the netlists before the start-up repairs). Each bench therefore prints the
 ready time, the later of the operating point within 2% and the end of the
 bypass, and this datasheet calls it the settling time. After power-up the
-bypass ends 7.09 to 13.96 us after the supply starts (row power_up_bypass)
-and the receiver is ready 6.91 to 13.78 us after the supply reaches 90% (row
-power_up_ready).
+bypass ends 7.17 to 12.70 us after the supply starts (row power_up_bypass)
+and the receiver is ready 6.99 to 12.52 us after the supply reaches 90% (row
+power_up_ready), on the extracted macro.
 
 The same judgement is made after two other events. The enable-edge bench holds
 nc_en low, so the auxiliary gates sit at their clamped levels, then raises it
 through its 1 kohm source. The bypass then fires for its minimum on-time or
-until the bias lines stop, and the receiver is ready 3.32 to 5.49 us after
+until the bias lines stop, and the receiver is ready 4.54 to 6.18 us after
 the edge (row enable_settling). The supply-loss bench takes vdd and vddlo to
 0 V for 1 us and for 10 us, and to half supply for 10 us, with ibias and
 nc_en held up. The bypass fires in every case, the operating point returns
 within 4.07 us of the supply returning to 90% (ff_cold), and the receiver is
-ready 5.51 to 13.70 us after it (row supply_loss_settling).
+ready 5.87 to 21.39 us after it (row supply_loss_settling). The longest is
+the half-supply case at ff_cold, where the movement detector holds the
+bypass until its copy has followed the bias lines back.
 
 The start-up bench takes the shape of the supplies and the arrival of the
 reference as parameters, and its default is the 200 ns case above. The
@@ -1169,7 +1171,7 @@ time to 30 us counted from the last event, which is the supply coming within
 1% of its final value, ibias coming within 1% of its own, or nc_en rising
 through half supply. The output common mode follows vdd/2 and the pfet gate
 biases follow vdd, so neither can settle before the supply does. The results
-are listed below (extracted TIA).
+are listed below (final CI run, extracted macro).
 
 .. list-table::
    :header-rows: 1
@@ -1180,31 +1182,33 @@ are listed below (extracted TIA).
      - ss_cold
      - ff_cold
    * - 200 us supply ramp
-     - 18.13
-     - 12.52
-     - 13.78
-     - 19.74
+     - 14.20
+     - 10.15
+     - 16.91
+     - 12.73
    * - ibias 50 us after the supplies
-     - 10.17
-     - 15.76
-     - 13.28
-     - 19.86
+     - 10.24
+     - 5.78
+     - 5.30
+     - 6.86
    * - 0.18 V supply step
-     - 12.33
-     - 11.64
-     - 10.86
-     - 13.86
+     - 5.48
+     - 5.54
+     - 5.50
+     - 5.66
    * - Step back
-     - 7.30
-     - 15.01
-     - 9.43
-     - 11.51
+     - 5.52
+     - 5.57
+     - 5.05
+     - 6.08
 
-In these runs the lowest output common mode after the bypass ends is within
-5 mV of its operating point. The largest supply current after the last event
-is at most 6.0% above the operating point at the final supply (8.85 against
-8.35 mA at ss_hot after the step up to 1.8 V), a transient while the bypass
-is on.
+In the two start-up cases the largest supply current after the last event is
+at most 0.7% above the operating point (8.58 against 8.52 mA at ff_cold).
+These ready times are shorter than those of the receiver with the bias block
+from its schematic (10.9 to 13.9 us after a step). The drawn bias block alone
+also releases the bypass sooner than its schematic (8.9 against 14.3 us after
+power-up at tt), which points at the point where the snap comparators let go
+of the copy node; the cause was not analysed further.
 
 ``make startup-matrix`` runs the start-up bench at the four corners on the
 schematic, outside CI, for supply ramps of 20 ns, 20 us, 200 us and 1 ms, the
@@ -1351,7 +1355,89 @@ The figures below are from the final CI run (``signoff run`` on each
 configuration, extracted layouts), which also runs DRC (KLayout and Magic, no
 violation), LVS (match) and C-only extraction of every drawn block.
 
-@@LAYOUT_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 18 40
+
+   * - Block
+     - Area
+     - Wiring
+     - Own row, worst corner
+   * - Macro (signoff/devmfrx_top.toml)
+     - 404,443 um2 (839.7 x 481.6 um)
+     - 16,038 fF
+     - iq_rest_balance, I and Q output common modes at rest, at most 10 mV:
+       below 1 nV at every corner
+   * - Mixer (signoff/devmfrx_mixer.toml)
+     - 67,680 um2 (240 x 282 um)
+     - 5,426 fF
+     - mixer_on_resistance, highest of the four paths, at most 20 ohm:
+       15.35 ohm (ss_hot), 5.01 to 11.84 ohm elsewhere
+   * - LO buffer (signoff/devmfrx_lo_buffer.toml)
+     - 540 um2 (18 x 30 um)
+     - 73 fF
+     - gate_window, conduction at a switch gate with 75 fF of route, 1 GHz,
+       at least 22%: 22.76% (ss_hot), 24.92% at ff_cold
+   * - Bias block (signoff/devmfrx_bias.toml)
+     - 34,241 um2 (220 x 155.6 um)
+     - 1,717 fF
+     - bias_currents, worst error of the eight output currents, at most
+       10%: 6.65% (ff_cold)
+   * - TIA (signoff/devmfrx_tia.toml)
+     - 51,497 um2 (273.9 x 188.1 um)
+     - 3,862 fF
+     - see below
+
+The macro's wiring includes about 4.5% of every MIM unit (Magic counts the
+met3 to met4 overlap inside each unit as wiring), which is most of it. The
+macro's own row is a DC figure, so it sees only an open or a resistive
+difference between the two channels; LVS and the receiver's rows judge the
+rest. The estimated wire loads of the schematic runs are set beside the
+macro's extraction below (``make wire-loads``, sweeps/wire_loads.txt), to
+vss and to other nets apart. The RF pin carries the C_dc bottom plate
+(495 fF to substrate against 222 fF estimated), the gate nets carry the
+mixer's shielded lanes, and the MIM overlap puts about 4.5% of C_N on each
+baseband net's figure to vss and 4.5% of C_dc and of the TIA's capacitors on
+the figures to other nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Net
+     - Estimate (fF, to vss)
+     - Extracted to vss (fF)
+     - Extracted to other nets (fF)
+   * - rf
+     - 222.0
+     - 494.6
+     - 2670.6
+   * - g_0, g_90, g_180, g_270
+     - 12.0
+     - 53.9 to 55.6
+     - 32.5 to 33.9
+   * - bb_0, bb_90
+     - 15.0
+     - 690.4 to 690.6
+     - 1078.1 to 1078.2
+   * - bb_180, bb_270
+     - 15.0
+     - 669.7 to 669.8
+     - 1093.8 to 1093.9
+   * - bbi_p, bbq_p
+     - 7.5
+     - 40.4
+     - 127.3
+   * - bbi_n, bbq_n
+     - 7.5
+     - 49.1
+     - 126.4
+
+.. figure:: devmfrx_layout.png
+
+   The receiver macro (``make layout-png`` from the GDS of ``make layout``):
+   the I TIA on the left, the mixer with the four buffers above it and the
+   bias block below it, the Q TIA on the right.
 
 The I-channel TIA is drawn by one Magic Tcl script (layout/devmfrx_tia.tcl,
 ``make layout``) that places the kit's device generators and wires them
@@ -1815,8 +1901,9 @@ listed below.
      - function_typical row (image rejection), on the extracted macro
    * - narrow_switches
      - The mixer switches entered at W 12 um in 2 fingers, a tenth of their
-       width, in the schematic and the mixer's layout script.
-       @@NARROW@@
+       width, in the schematic and the mixer's layout script. The model's
+       r_on rises from 8.40 to 80.8 ohm at tt, and its gain at 1 GHz falls
+       from 33.88 to 27.19 dB (32.05 to 24.18 dB at ss_hot).
      - model_gain row (the model_fit command, which fits and runs the model
        without the whole receiver), at ss_hot
    * - open_mirror_drain
@@ -1826,8 +1913,9 @@ listed below.
      - The bias block's down-going snap switch on the gate of its up-going
        twin, in the schematic and the bias block's layout script, so after a
        fall of the supply the movement detector's copy returns through
-       4 Mohm alone. @@SNAP@@
-     - supply_step_ready row
+       4 Mohm alone. The ready time after the 0.18 V step is 37.0 us at tt
+       and 41.1 us at ff_cold instead of 5.5 and 5.7 us.
+     - supply_step_ready row, at tt and ff_cold
    * - open_bias_row
      - The macro's met4 row that carries bn_cm from the bias block to both
        TIAs left out

@@ -727,7 +727,12 @@ the first runs of the macro, at the four locked corners with
        270 degree buffers over each other's gate pads, so LVS matches and
        the extraction carries each slip. A new layout slip of the macro,
        open_bias_row (the bn_cm row left out), is caught by the macro's LVS.
-     - @@B1_COVER@@
+     - Final CI run: swapped_lo_phases is caught by function_typical
+       (-7.94 dB at tt), narrow_switches by model_gain (24.18 dB at ss_hot),
+       one_sided_snap by supply_step_ready (37.0 us at tt, 41.1 us at ff_cold), and
+       open_bias_row by the macro's LVS. The macro's LVS matches with no
+       ideal element, and the datasheet (Section 8) sets the estimated wire
+       loads beside the macro's extraction (``make wire-loads``).
    * - D5
      - The drawn C_dc (33 units of 30 x 30 um, its bottom plate on rf as the
        schematic has it) loads the RF pin with 495 fF to substrate, against
@@ -739,7 +744,8 @@ the first runs of the macro, at the four locked corners with
        stays on rf: on the common node it would be shared between the four
        phases at every edge. The RF feed is a met5 strap of 4 um over the
        bias block, 156 um long.
-     - s11 row: @@S11_COVER@@
+     - s11 row, final CI run on the extracted macro: -8.68 dB at ss_hot and
+       1 GHz is the worst (-10.12 dB at tt), met with 0.68 dB to spare.
    * - D6
      - The mixer's gate lanes run between vss shields, which keep the four
        gates apart (image rejection at ss_hot and 0.5 GHz rose from 65 to
@@ -752,8 +758,10 @@ the first runs of the macro, at the four locked corners with
        MP2/MN2 W 96/32 um (from 15/5 and 42/14 um). Its own row is now
        loaded with 75 fF of route. At tt this costs about 2 mW of power.
      - gate_window row (own, at least 22%, buffer alone): 22.76% worst
-       (ss_hot) at 1 GHz and 22.32% at 1.1 GHz. Conversion bench:
-       @@D6_COVER@@
+       (ss_hot) at 1 GHz and 22.32% at 1.1 GHz. Conversion bench on the
+       macro at ss_cold and 1 GHz: 23.63% and gain 34.08 dB, against 21.36%
+       and 33.33 dB before; no overlap at ff_cold. Power at tt is 21.33 mW
+       (power row, at most 24 mW).
    * - D7
      - Drawing the bias block's mirrors as interdigitated rows with dummies
        needs even finger counts in 13 mirror devices. On the schematic the
@@ -763,7 +771,9 @@ the first runs of the macro, at the four locked corners with
      - The finger counts follow the layout, with the same widths and lengths.
        The movement detector's copy node settles sooner on the extraction,
        so the drawn block releases the bypass at 8.9 us at tt.
-     - Ready-time rows on the macro: @@D7_COVER@@
+     - Ready-time rows on the macro, final CI run: power-up 7.0 to 12.5 us,
+       200 us ramp 10.2 to 16.9 us, reference 50 us late 5.3 to 10.2 us,
+       supply step and back 5.0 to 6.1 us, all at most 30 us.
    * - D8
      - The macro is 839.7 x 481.6 um (0.404 mm2), against the plan's
        0.25 mm2. The bias block (220 x 155.6 um) under the mixer sets the
@@ -780,28 +790,34 @@ CI cost by configuration and bench
 ----------------------------------
 
 The table below is the one that the final CI run printed at its end
-(``.ci/run`` in a fresh clone of commit 93029d2 with an empty HOME, 8 cores,
+(``.ci/run`` in a fresh clone of commit 8abc94e with an empty HOME, 8 cores,
 nothing else running; ``sweeps/cpu_table.py`` over signoff's run folders,
 build/signoff/NAME). A run is one tool invocation: an ngspice deck and its
 post script count as two, and a planted fault counts the runs of its nested
 sign-off. Run-minutes are each run's time from its command file to the last
-write of its log, and every run is single-threaded. The run took 25 min 27 s
-and 165.2 CPU-minutes of user time (166.1 run-minutes); the netlist builds,
-the layout and the tests (58 s) are outside the table. Whole-receiver
-mismatch samples, corner crossings, the start-up matrix, two-tone IIP3 and
-the sweeps run outside CI, in their make targets.
+write of its log, and every run is single-threaded. The run took 28 min 28 s
+and 169.6 CPU-minutes of user time; the netlist builds, the layouts and the
+tests (56 s) are outside the table. Whole-receiver mismatch samples, corner
+crossings, the start-up matrix, two-tone IIP3 and the sweeps run outside CI,
+in their make targets.
 
-That is about 10% above the 150 CPU-minutes that case B3 set. The benches
-added for start-up in any order (strong_signal, supply_step, the two new
-start-up cases, output_release and the fault one_sided_snap) take about 17
-run-minutes. The rest of the rise from 101 CPU-minutes comes from the larger
-circuit: the bias block's bypass control adds 48 devices and the TIA's
-transmission gates, inverters and catch pair add 10 per TIA, and a conversion
-run at tt took 239 s of CPU time against 203 s with the earlier bias block
-and the new TIA (a run outside CI, two runs at once). A first CI run of this
-design took 182 CPU-minutes; the strong-signal bench's record was then cut
-from 16 to 8 us of signal. No row was dropped or run at fewer corners to
-save time.
+That is 13% above the 150 CPU-minutes that case B3 set, and not met. Against
+the last run with only the TIA drawn (166.1 run-minutes), the benches now
+simulate the drawn leaves' extractions and one flat extraction of the whole
+macro. The short mismatch bench, which holds the bias block, both TIAs, the
+four buffers and the mixer, grew from 14.7 to 19.5 run-minutes and the
+start-up bench from 6.7 to 8.0; the conversion bench took 31.0 run-minutes
+against 30.2 and the bandwidth bench 23.8 against 25.1, both now with KLU,
+which solves the receiver's transients and the strong-signal bench about a
+quarter faster with the same figures to the last printed digit. The model
+bench runs its whole receiver at a 20 ps step limit (0.02 dB of gain), which
+brought it from 41.4 to 33.1 run-minutes. The drawn leaves' and the macro's
+own configurations add about 4 run-minutes, and the faults that now rebuild
+the layouts about 3. No row was dropped or run at fewer corners to save time.
+What remains to recover it is the conversion bench's 10 ps step limit (a
+20 ps limit is 27% faster and moves the gain by 0.02 dB and the conduction
+window by 0.1%) and the bandwidth bench's (19% faster, 1.3 MHz less bandwidth
+at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 dB.
 
 .. list-table::
    :header-rows: 1
@@ -813,92 +829,144 @@ save time.
    * - devmfrx
      - spec/model
      - 8
-     - 41.4
+     - 33.1
    * - devmfrx
      - spec/conversion
      - 16
-     - 30.2
+     - 31.0
    * - devmfrx
      - spec/bandwidth
      - 8
-     - 25.1
+     - 23.8
    * - devmfrx
      - spec/mismatch
      - 80
-     - 14.7
+     - 19.5
    * - devmfrx
      - spec/noise
      - 164
-     - 11.7
+     - 12.1
    * - devmfrx
      - spec/supply_loss
      - 24
-     - 9.0
+     - 9.3
    * - devmfrx
      - spec/startup
      - 24
-     - 6.7
+     - 8.0
+   * - devmfrx
+     - spec/model_fit
+     - 8
+     - 5.7
    * - devmfrx
      - spec/strong_signal
      - 8
-     - 5.8
+     - 5.1
+   * - devmfrx
+     - faults/narrow_switches
+     - 18
+     - 4.5
    * - devmfrx
      - faults/swapped_lo_phases
      - 5
      - 4.2
    * - devmfrx
-     - faults/narrow_switches
-     - 12
-     - 3.1
-   * - devmfrx
-     - faults/one_sided_snap
-     - 12
+     - spec/supply_step
+     - 8
      - 3.0
    * - devmfrx
      - spec/enable_edge
      - 8
      - 2.9
    * - devmfrx
-     - spec/model_fit
-     - 8
-     - 2.8
-   * - devmfrx
-     - spec/supply_step
-     - 8
-     - 2.7
+     - faults/one_sided_snap
+     - 12
+     - 2.9
    * - devmfrx
      - spec/stability
      - 8
      - 0.6
    * - devmfrx
      - cells
+     - 10
+     - 0.3
+   * - devmfrx_bias
+     - spec/bias_alone
+     - 4
+     - 0.2
+   * - devmfrx_bias
+     - drc
      - 2
      - 0.1
+   * - devmfrx_bias
+     - cells
+     - 2
+     - 0.0
+   * - devmfrx_lo_buffer
+     - drc
+     - 2
+     - 0.1
+   * - devmfrx_lo_buffer
+     - spec/lo_buffer
+     - 8
+     - 0.0
+   * - devmfrx_lo_buffer
+     - cells
+     - 2
+     - 0.0
+   * - devmfrx_mixer
+     - drc
+     - 2
+     - 0.4
+   * - devmfrx_mixer
+     - cells
+     - 2
+     - 0.0
+   * - devmfrx_mixer
+     - spec/mixer_ron
+     - 4
+     - 0.0
    * - devmfrx_tia
      - spec/output_release
      - 8
-     - 1.2
-   * - devmfrx_tia
-     - drc
-     - 2
-     - 0.5
-   * - devmfrx_tia
-     - spec/stability
-     - 8
-     - 0.4
+     - 0.8
    * - devmfrx_tia
      - faults/open_mirror_drain
      - 3
-     - 0.1
+     - 0.3
+   * - devmfrx_tia
+     - drc
+     - 2
+     - 0.3
+   * - devmfrx_tia
+     - spec/stability
+     - 8
+     - 0.3
    * - devmfrx_tia
      - cells
      - 2
-     - 0.1
+     - 0.0
    * - devmfrx_tia
      - spec/coupling
      - 4
      - 0.0
+   * - devmfrx_top
+     - drc
+     - 2
+     - 1.3
+   * - devmfrx_top
+     - faults/open_bias_row
+     - 3
+     - 0.5
+   * - devmfrx_top
+     - cells
+     - 2
+     - 0.2
+   * - devmfrx_top
+     - spec/macro_rest
+     - 4
+     - 0.2
    * - all
      - every tool run
-     - 422
-     - 166.1
+     - 475
+     - 170.6
