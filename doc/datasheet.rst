@@ -989,7 +989,8 @@ they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
 .. figure:: noise_shares.png
 
    Shares of the output noise at 10 MHz by device group at the four corners
-   (``make noise-shares``, schematic; made by ``make plots``).
+   (``make noise-shares``, schematic, run before the leaves were drawn; made
+   by ``make plots``).
 
 The auxiliary path is AC coupled, with a high-pass corner near 4 kHz set by
 R_g and C_c with the gate's own capacitance. The lowest IF given for this
@@ -1053,8 +1054,8 @@ The offset servo's devices take under 0.0001 of the output noise at 10 MHz
 .. figure:: nf_vs_if.png
 
    Estimated DSB NF against IF, cancellation on (solid) and off (dashed), at
-   the four corners (``make nf-sweep``, extracted TIA; made by
-   ``make plots``). The dotted grey line is the 6.5 dB limit at 10 MHz.
+   the four corners (``make nf-sweep``, extracted TIA, run before the leaves
+   were drawn; made by ``make plots``). The dotted grey line is the 6.5 dB limit at 10 MHz.
 
 7. Stability and start-up
 -------------------------
@@ -1746,45 +1747,46 @@ The agreement with the transistors is given below, from the same run.
      - Model (dB)
      - Difference (dB)
    * - tt, 0.5 GHz
-     - 33.36
-     - 33.67
-     - 0.31
+     - 33.41
+     - 33.46
+     - 0.05
    * - tt, 1 GHz
-     - 33.74
-     - 33.85
+     - 33.77
+     - 33.88
      - 0.11
    * - ss_hot, 0.5 GHz
-     - 31.65
-     - 31.87
-     - 0.22
+     - 31.68
+     - 31.81
+     - 0.13
    * - ss_hot, 1 GHz
-     - 31.83
-     - 32.00
-     - 0.16
-   * - ss_cold, 0.5 GHz
-     - 33.67
-     - 33.76
-     - 0.09
-   * - ss_cold, 1 GHz
-     - 33.70
-     - 33.82
-     - 0.11
-   * - ff_cold, 0.5 GHz
-     - 34.28
-     - 34.62
-     - 0.34
-   * - ff_cold, 1 GHz
-     - 34.84
-     - 35.02
+     - 31.85
+     - 32.05
      - 0.19
+   * - ss_cold, 0.5 GHz
+     - 33.85
+     - 34.14
+     - 0.29
+   * - ss_cold, 1 GHz
+     - 34.05
+     - 34.29
+     - 0.24
+   * - ff_cold, 0.5 GHz
+     - 34.33
+     - 34.49
+     - 0.16
+   * - ff_cold, 1 GHz
+     - 34.85
+     - 34.99
+     - 0.14
 
 .. figure:: model_agreement.png
 
-   Conversion gain of the model and of the transistors (extracted TIA) at
-   10 MHz IF, at each corner and LO, from the last ``signoff run`` (made by
+   Conversion gain of the model and of the transistors (extracted macro) at
+   10 MHz IF, at each corner and LO, from the final CI run (made by
    ``make plots`` from its values.csv). The dashed line is the 26 dB limit.
 
-The model is 0.09 to 0.34 dB above the transistors at every corner. With 256
+The model is 0.05 to 0.29 dB above the transistors at every corner (final CI
+run, the transistors on the extracted macro at a 20 ps step limit). With 256
 steps per period in place of 64 the model's gain moves by at most 0.19 dB
 (scratch runs of the sign-off parameters at six corner and LO pairs). The
 model's in-band IIP3 at tt is -10.6 dBm, against -9.7 dBm from the
