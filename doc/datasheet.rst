@@ -854,9 +854,9 @@ microseconds, until the servo has removed it.
 
 The conversion bench prints the peak differential and common-mode ripple of
 the I output at f_lo and 2 f_lo, and the power that the RF pin delivers into
-the 50 ohm source at f_lo to 4 f_lo, from the record's spectrum (signoff sim,
-extracted TIA, nominal devices). The differential ripple at 2 f_lo is under
-0.01 mV and the common-mode ripple at f_lo under 0.03 mV at every corner.
+the 50 ohm source at f_lo to 4 f_lo, from the record's spectrum (final CI run,
+extracted macro, nominal devices). The differential ripple at 2 f_lo is under
+0.41 mV and the common-mode ripple at f_lo under 0.47 mV at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -871,69 +871,75 @@ extracted TIA, nominal devices). The differential ripple at 2 f_lo is under
      - Emission at 2 f_lo and 3 f_lo (dBm)
    * - tt
      - 0.5
-     - 63.4
-     - 10.96
-     - -47.5
-     - -116.8
-     - -124.7, -120.4
+     - 62.4
+     - 10.79
+     - -47.3
+     - -78.8
+     - -82.4, -85.7
    * - tt
      - 1
-     - 28.8
-     - 5.25
+     - 28.6
+     - 5.28
      - -40.0
-     - -136.5
-     - -124.0, -131.6
+     - -75.2
+     - -81.6, -79.3
    * - ss_hot
      - 0.5
-     - 51.8
-     - 9.08
-     - -46.4
-     - -118.5
-     - -126.7, -122.4
+     - 50.3
+     - 8.86
+     - -45.7
+     - -79.5
+     - -83.1, -85.1
    * - ss_hot
      - 1
-     - 23.7
-     - 4.32
-     - -38.5
-     - -139.2
-     - -125.8, -135.6
+     - 23.2
+     - 4.36
+     - -37.1
+     - -75.9
+     - -81.6, -77.9
    * - ss_cold
      - 0.5
-     - 44.7
-     - 7.50
-     - -43.9
-     - -120.2
-     - -127.3, -125.4
+     - 42.3
+     - 6.94
+     - -51.0
+     - -79.8
+     - -81.2, -86.5
    * - ss_cold
      - 1
-     - 20.0
-     - 3.52
-     - -36.0
-     - -137.6
-     - -124.8, -137.3
+     - 19.7
+     - 3.41
+     - -41.4
+     - -76.0
+     - -77.5, -79.9
    * - ff_cold
      - 0.5
-     - 76.2
-     - 12.89
-     - -52.1
-     - -114.7
-     - -124.1, -118.2
+     - 79.3
+     - 13.5
+     - -49.8
+     - -78.5
+     - -80.0, -85.8
    * - ff_cold
      - 1
-     - 34.9
-     - 6.21
-     - -44.6
-     - -132.5
-     - -124.0, -128.1
+     - 36.3
+     - 6.61
+     - -43.2
+     - -75.1
+     - -78.4, -81.6
 
 The ripple at f_lo lies far above the IF band and is removed by any
-anti-alias filter, but it takes up to 76 mV of the output swing (ff_cold,
-0.5 GHz). With perfect matching the four phases cancel at f_lo to 3 f_lo, and
-only the 4 f_lo product of the four switches' kick-back reaches the RF pin,
-at -36.0 dBm worst (ss_cold, 1 GHz): a radio that must keep its antenna port
-below that needs a filter between the pin and the antenna. Mismatch breaks the
-cancellation at f_lo: in the 24 whole-receiver samples of ``make mismatch``
-(tt, 1 GHz) the f_lo emission is -61.6 dBm median and -55.9 dBm worst.
+anti-alias filter, but it takes up to 79 mV of the output swing (ff_cold,
+0.5 GHz). With perfect matching the four phases cancel at f_lo to 3 f_lo,
+and only the 4 f_lo product of the four switches' kick-back reaches the RF
+pin, at -37.1 dBm worst (ss_hot, 1 GHz): a radio that must keep its antenna
+port below that needs a filter between the pin and the antenna. On the drawn
+macro the nominal emission at f_lo to 3 f_lo is -75 to -87 dBm, where the
+receiver with only the TIA drawn gave -115 to -139 dBm. The drawn mixer's
+baseband routes couple unequally to its common node (about 21 fF for bb_0
+and bb_90 against 30 fF for bb_180 and bb_270, from the mixer's extraction),
+which would leave such a residue; the cause was not isolated. Mismatch breaks the cancellation
+further: in the 24 whole-receiver samples of ``make mismatch`` (tt, 1 GHz,
+before the macro was drawn) the f_lo emission is -61.6 dBm median and
+-55.9 dBm worst.
 
 6. Noise
 --------
