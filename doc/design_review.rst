@@ -785,6 +785,18 @@ the first runs of the macro, at the four locked corners with
        supply decoupling that a chip wants, can fill the space under the
        TIAs.
      - Macro area (devmfrx.area_um2 of the top-level configuration).
+   * - D9
+     - With nominal devices the RF pin's emission at f_lo rose from
+       -136.5 dBm (TIA alone drawn) to -75.2 dBm on the macro at tt and
+       1 GHz, and the f_lo to 3 f_lo products to -75 to -87 dBm at every
+       corner. The drawn mixer's baseband routes couple unequally to the
+       common node (about 21 fF against 30 fF).
+     - low
+     - Not changed. The residue lies 14 to 20 dB below the f_lo emission
+       that mismatch already gives (-61.6 dBm median, -55.9 dBm worst in
+       the whole-receiver samples), so a radio filters it alike.
+     - Conversion bench printout (datasheet, Section 5.4); whole-receiver
+       samples on the macro not run.
 
 CI cost by configuration and bench
 ----------------------------------
