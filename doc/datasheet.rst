@@ -642,19 +642,13 @@ corner (Section 7).
 5.2 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below sets each row beside its value with the TIA from its
-schematic, as schematic / extracted. The schematic figures are from
-``signoff sim signoff/devmfrx.toml ... --schematic`` (the benches of
-``make schematic-run``), and the extracted ones from the same benches with
-the drawn TIA, both on the netlists before the start-up repairs of Section 7
-(movement detector, transmission-gate bypass switches, the servo's catch pair
-and the 0.36 Mohm CG gate filter). The comparison was not rerun after them.
-Against Section 5.1 the repairs moved the extracted gain by at most 0.02 dB
-and the bandwidth by at most 0.8 MHz. The drawn wiring adds about 120 fF to each TIA output, which
-costs 20 to 24 MHz of IF bandwidth and about 3.5 degrees of CMFB margin,
-while the neutralising loop's margin is 0.4 to 0.56 dB larger. Gain, S11 and NF
-move by less than 0.1 dB, and so does the 1 MHz NF of the worst mismatch
-sample.
+The table below sets each figure on the schematics beside its value on the
+drawn macro, as schematic / extracted. The schematic figures are from
+``make schematic-run`` (every leaf from its schematic, the top level with the
+estimated wire loads of benches/wire_loads.inc), and the extracted ones from
+the final CI run, where every bench that holds the receiver simulates the
+flat extraction of the macro and the noise and stability benches the drawn
+TIA and bias block. Both are on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -666,111 +660,87 @@ sample.
      - ss_cold
      - ff_cold
    * - Gain, 0.5 GHz LO (dB)
-     - 33.36 / 33.36
-     - 31.68 / 31.65
-     - 33.72 / 33.67
-     - 34.23 / 34.28
+     - 33.45 / 33.40
+     - 31.81 / 31.68
+     - 34.03 / 33.87
+     - 34.28 / 34.34
    * - Gain, 1 GHz LO (dB)
-     - 33.78 / 33.74
-     - 31.90 / 31.83
-     - 33.79 / 33.70
-     - 34.83 / 34.84
+     - 33.94 / 33.77
+     - 32.15 / 31.85
+     - 34.38 / 34.08
+     - 34.88 / 34.87
    * - S11, 0.5 GHz LO (dB)
-     - -11.68 / -11.71
-     - -10.08 / -10.13
-     - -11.80 / -11.82
-     - -12.74 / -12.72
+     - -11.78 / -10.57
+     - -10.24 / -9.34
+     - -12.27 / -10.89
+     - -12.77 / -11.20
    * - S11, 1 GHz LO (dB)
-     - -12.45 / -12.45
-     - -10.32 / -10.33
-     - -11.63 / -11.62
-     - -13.63 / -13.60
+     - -12.70 / -10.12
+     - -10.68 / -8.68
+     - -12.73 / -9.99
+     - -13.67 / -10.73
+   * - Image rejection, perfect matching, 1 GHz LO (dB)
+     - 87.9 / 87.0
+     - 87.0 / 85.5
+     - 87.8 / 69.8
+     - 89.6 / 59.7
+   * - Power, 1 GHz LO (mW)
+     - 19.88 / 21.33
+     - 16.91 / 17.97
+     - 15.63 / 16.68
+     - 22.89 / 24.81
+   * - Conduction window at the gates, 1 GHz LO (%)
+     - 24.75 / 24.23
+     - 24.31 / 23.48
+     - 24.47 / 23.63
+     - 25.04 / 24.65
    * - IF bandwidth (MHz)
-     - 164.2 / 141.8
-     - 153.0 / 132.5
-     - 161.1 / 139.9
-     - 180.4 / 156.8
-   * - In-band peaking (dB)
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+     - 163.7 / 135.1
+     - 154.1 / 125.9
+     - 163.1 / 133.5
+     - 180.1 / 150.2
    * - NF, 10 MHz IF (dB)
-     - 3.95 / 3.96
-     - 4.85 / 4.87
-     - 3.61 / 3.63
+     - 3.95 / 3.95
+     - 4.84 / 4.86
+     - 3.60 / 3.61
      - 3.08 / 3.08
    * - NF, 1 MHz IF (dB)
-     - 5.23 / 5.21
-     - 6.24 / 6.21
-     - 4.84 / 4.86
-     - 4.30 / 4.27
-   * - Mismatch samples with NF at most 7 dB
-     - 40 / 40
-     - 40 / 40
-     - 40 / 40
-     - 40 / 40
-   * - Worst mismatch sample's NF at 1 MHz (dB, not held)
-     - 5.52 / 5.42
-     - 6.48 / 6.40
-     - 5.23 / 5.22
-     - 4.67 / 4.54
-   * - NF rise with nc_en low (dB)
-     - 4.53 / 4.56
-     - 5.07 / 5.08
-     - 4.03 / 4.05
-     - 3.87 / 3.91
-   * - Image rejection with perfect matching, 1 GHz LO (dB)
-     - 84.1 / 84.4
-     - 83.7 / 83.9
-     - 83.7 / 84.3
-     - 84.8 / 84.8
-   * - Power at 1 GHz LO (mW)
-     - 18.16 / 18.16
-     - (tt row)
-     - (tt row)
-     - (tt row)
-   * - Output CM drift, worse LO (mV)
-     - 0.77 / 0.94
-     - 1.06 / 1.20
-     - 0.59 / 0.64
-     - 0.66 / 0.85
-   * - Neutralising loop margin (dB)
+     - 5.22 / 5.20
+     - 6.23 / 6.20
+     - 4.82 / 4.83
+     - 4.29 / 4.27
+   * - Neutralising loop margin, worse of NC on and off (dB)
      - 10.20 / 10.64
-     - 12.20 / 12.62
-     - 8.41 / 8.97
+     - 12.21 / 12.63
+     - 8.43 / 8.99
      - 8.71 / 9.12
-   * - CMFB phase margin (deg)
-     - 57.2 / 53.7
-     - 63.9 / 60.3
-     - 57.9 / 54.6
-     - 54.4 / 51.2
-   * - Operating point within 2% after power-up (us)
-     - 3.41 / 3.61
-     - 2.64 / 2.82
-     - 4.13 / 4.36
-     - 4.29 / 4.52
-   * - End of the power-up bypass (us)
-     - 10.23 / 10.24
-     - 8.54 / 8.55
-     - 11.02 / 11.02
-     - 12.04 / 12.04
-   * - Settling (ready) time after power-up (us)
-     - 10.05 / 10.06
-     - 8.36 / 8.37
-     - 10.84 / 10.85
-     - 11.87 / 11.86
-   * - Settling (ready) time after nc_en rises (us)
-     - 10.08 / 10.08
-     - 8.38 / 8.37
-     - 10.84 / 10.84
-     - 11.89 / 11.89
-   * - Settling (ready) time after a supply loss, worst case (us)
-     - 10.05 / 10.06
-     - 8.37 / 8.37
-     - 10.85 / 10.85
-     - 11.86 / 11.86
+   * - CMFB phase margin, worse of NC on and off (deg)
+     - 57.1 / 53.7
+     - 63.7 / 60.0
+     - 57.8 / 54.4
+     - 54.3 / 51.1
+   * - Ready time after power-up (us)
+     - 13.89 / 8.66
+     - 15.91 / 6.99
+     - 15.69 / 7.81
+     - 21.63 / 12.52
+   * - Ready time after nc_en rises (us)
+     - 5.84 / 5.70
+     - 3.76 / 4.98
+     - 8.13 / 4.54
+     - 8.23 / 6.18
 
+The drawn macro costs 0.9 to 2.9 dB of S11, mostly from the C_dc bottom plate
+on the RF pin (495 fF to substrate against 222 fF estimated, Section 8), and
+at most 0.3 dB of gain. The drawn TIA's output wiring takes 28 to 30 MHz of
+IF bandwidth and 3.2 to 3.7 degrees of CMFB margin, as before the leaves were
+drawn, and the drawn bias block ends the start-up bypass sooner than its
+schematic (Section 7). Its gate routes carry 88 fF against 12 fF estimated,
+which the resized LO buffers drive (design review, D6), and the larger gate
+and route capacitance adds 1.0 to 1.9 mW of power. Nominal image rejection is
+lower at the cold corners because the drawn mixer is not an exact mirror
+image (Section 5.4); mismatch sets the receiver's image rejection in either
+case (Section 5.3).
 
 5.3 Mismatch: image rejection and output offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
