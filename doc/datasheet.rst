@@ -51,13 +51,12 @@ TIA's outputs steers the two halves' pfet gate biases apart, so the
 differential output offset under mismatch stays within a few mV. Nothing is
 trimmed.
 
-The I-channel TIA is drawn in Magic (Section 8), and its extracted netlist
-stands in for both TIAs in the sign-off run, from which Sections 4 to 7 take
-their figures unless they name another run. The mixer, the LO buffers and the
-bias block are simulated from their schematics with estimated wire loads.
-A timed real-number SystemVerilog model of the receiver (Section 10) takes its
-parameters from block runs at each corner and matches the transistors' gain
-within 0.34 dB.
+The whole receiver is drawn in Magic as one macro with both channels
+(Section 8), and every bench that holds the receiver simulates its flat
+extraction; Sections 4 to 7 take their figures from the final CI run unless
+they name another run. A timed real-number SystemVerilog model of the
+receiver (Section 10) takes its parameters from block runs at each corner and
+matches the transistors' gain within 0.29 dB.
 
 2. Ports
 --------
