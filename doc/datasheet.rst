@@ -53,8 +53,8 @@ trimmed.
 
 The whole receiver is drawn in Magic as one macro with both channels
 (Section 8), and every bench that holds the receiver simulates its flat
-extraction; Sections 4 to 7 take their figures from the final CI run unless
-they name another run. A timed real-number SystemVerilog model of the
+extraction. The tables of Sections 4, 5 and 7 and the layout figures come
+from the final CI run; other figures name the run that made them. A timed real-number SystemVerilog model of the
 receiver (Section 10) takes its parameters from block runs at each corner and
 matches the transistors' gain within 0.29 dB.
 
@@ -293,8 +293,7 @@ detectors need no reference current to read absent. The control adds 5.2 to
 ------------------
 
 The operating point below is the separate operating point of the start-up
-bench (``signoff sim signoff/devmfrx.toml startup``, the run that
-``signoff run`` makes, extracted TIA, LO at rest).
+bench in the final CI run (``signoff run``, extracted macro, LO at rest).
 
 .. list-table::
    :header-rows: 1
@@ -306,29 +305,29 @@ bench (``signoff sim signoff/devmfrx.toml startup``, the run that
      - M2P gate (V)
      - Supply current (mA)
    * - tt (1.8 V, 27 C)
-     - 0.393
+     - 0.391
      - 0.901
      - 0.714
      - 0.751
-     - 8.23
+     - 8.21
    * - ss_hot (1.62 V, 85 C)
-     - 0.335
+     - 0.332
      - 0.818
      - 0.728
-     - 0.641
-     - 7.89
+     - 0.642
+     - 7.84
    * - ss_cold (1.62 V, -40 C)
-     - 0.399
+     - 0.394
      - 0.816
-     - 0.764
-     - 0.435
-     - 7.25
+     - 0.763
+     - 0.436
+     - 7.18
    * - ff_cold (1.98 V, -40 C)
-     - 0.446
+     - 0.445
      - 0.987
      - 0.707
      - 0.851
-     - 8.50
+     - 8.52
 
 5. Performance
 --------------
