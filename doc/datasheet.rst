@@ -1186,7 +1186,7 @@ power-up at tt), which points at the point where the snap comparators let go
 of the copy node; the cause was not analysed further.
 
 ``make startup-matrix`` runs the start-up bench at the four corners on the
-schematic, outside CI, for supply ramps of 20 ns, 20 us, 200 us and 1 ms, the
+schematic, outside CI (last run before the leaves were drawn), for supply ramps of 20 ns, 20 us, 200 us and 1 ms, the
 reference 0, 50 or 100 us late and nc_en with the supplies or 50 us late in
 every combination, and for four single cases: a 10% overshoot that decays in
 20 us, a 200 us ramp that stalls for 50 us at 1.2 V, a 10 us reference
@@ -1481,7 +1481,8 @@ figures carry that small excess.
 
 Each block's shortest benches were run once, outside CI, at the crossings
 that the supply and temperature ranges allow and the locked corners do not
-cover (``make crossings``, sweeps/crossings.txt, schematic): ff at 1.62 V and
+cover (``make crossings``, sweeps/crossings.txt, schematic, last run before
+the leaves were drawn): ff at 1.62 V and
 85 C with low passives, ss at 1.98 V and -40 C with high passives, sf and fs at
 1.8 V and -40, 27 and 85 C, and tt with passives high and low. Conversion at
 both LOs, stability, noise, the start-up bench in its three cases (200 ns
