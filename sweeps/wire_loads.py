@@ -13,69 +13,32 @@ met3 to met4 overlap inside every MIM unit as wiring, so a net on a MIM
 plate carries about 4.5% of that capacitor in the second column.
 """
 
-import re
 import sys
 from pathlib import Path
 
-VALUE = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+from devmfrx_meas.coupling import coupling  # noqa: E402
+from devmfrx_meas.errors import MeasureError  # noqa: E402
 
 
 class WireLoadError(Exception):
     pass
 
 
-def farads(text, where):
-    match = VALUE.match(text.strip())
-    if not match:
-        raise WireLoadError(f"{where}: '{text}' is not a capacitance")
-    suffix = match.group(4).lower()
-    if suffix.startswith("meg"):
-        raise WireLoadError(f"{where}: '{text}' is not a capacitance")
-    unit = suffix[:1]
-    if unit not in SCALE or suffix[1:] not in ("", "f"):
-        raise WireLoadError(f"{where}: '{text}' has an unknown unit")
-    return float(match.group(1)) * SCALE[unit]
-
-
-def logical_lines(path):
-    """SPICE lines with continuations joined and comments dropped."""
-    if not path.is_file():
-        raise WireLoadError(f"{path}: no such file")
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise WireLoadError(f"{path}: line {number} continues nothing")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def capacitors(path):
-    """(name, node, node, farads) of every C element."""
-    found = []
-    for number, line in logical_lines(path):
-        if not line[0] in "cC":
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise WireLoadError(f"{path}: line {number} is not a capacitor: {line}")
-        found.append((fields[0], fields[1], fields[2], farads(fields[3], f"{path}: line {number}")))
-    return found
+def read(path):
+    try:
+        pairs, _ = coupling(path)
+    except MeasureError as error:
+        raise WireLoadError(str(error)) from None
+    return pairs
 
 
 def estimates(path):
     loads = {}
-    for name, node, other, value in capacitors(path):
-        if other.lower() != "vss":
-            raise WireLoadError(f"{path}: {name} is not a load to vss")
-        if node in loads:
-            raise WireLoadError(f"{path}: {node} has two estimates")
+    for nodes, value in read(path).items():
+        if "vss" not in nodes or len(nodes) != 2:
+            raise WireLoadError(f"{path}: a load on {', '.join(sorted(nodes))} is not a load to vss")
+        (node,) = nodes - {"vss"}
         loads[node] = value
     if not loads:
         raise WireLoadError(f"{path}: no wire loads")
@@ -85,10 +48,9 @@ def estimates(path):
 def extracted(path, nets):
     """(to vss, to other nets) of each net."""
     totals = {net: [0.0, 0.0] for net in nets}
-    for _, first, second, value in capacitors(path):
-        for node, other in ((first, second), (second, first)):
-            if node in totals and node != other:
-                totals[node][0 if other.lower() == "vss" else 1] += value
+    for nodes, value in read(path).items():
+        for node in nodes & set(totals):
+            totals[node][0 if "vss" in nodes else 1] += value
     missing = [net for net, total in totals.items() if sum(total) == 0.0]
     if missing:
         raise WireLoadError(f"{path}: no capacitance on {', '.join(missing)}, "

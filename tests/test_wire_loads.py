@@ -71,9 +71,9 @@ def test_net_missing_from_extraction_fails(tmp_path):
 
 
 def test_garbled_value_fails(tmp_path):
-    with pytest.raises(WireLoadError, match="not a capacitance"):
+    with pytest.raises(WireLoadError, match="not a number"):
         format_table(*write(tmp_path, extraction=EXTRACTED.replace("150f", "lots")))
-    with pytest.raises(WireLoadError, match="not a capacitance"):
+    with pytest.raises(WireLoadError, match="unknown unit"):
         format_table(*write(tmp_path, extraction=EXTRACTED.replace("150f", "1meg")))
 
 
@@ -88,4 +88,4 @@ def test_missing_file_fails_from_the_command_line(tmp_path):
                                str(tmp_path / "absent.spice")],
                               capture_output=True, text=True)
     assert finished.returncode == 1
-    assert "no such file" in finished.stderr
+    assert "file not found" in finished.stderr
