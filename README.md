@@ -46,6 +46,7 @@ The datasheet gives every corner.
 | Power including LO buffers, 1 GHz LO | 21.33 mW | at most 24 mW | conversion bench, extracted macro |
 | Output ripple at f_lo, 1 GHz LO (differential peak) | 28.6 mV | none | conversion bench, extracted macro |
 | RF pin emission at 4 f_lo, 1 GHz LO | -40.0 dBm | none | conversion bench, extracted macro |
+| RF pin emission at f_lo, 1 GHz LO | -75.2 dBm with nominal devices; under mismatch median -61.6 dBm, worst -55.9 dBm, 24 samples | none | conversion bench, extracted macro; `make mismatch`, conversion bench, extracted TIA, before the start-up repairs and the macro |
 | IF bandwidth, 1 GHz LO | 135.1 MHz | at least 50 MHz | bandwidth bench, extracted macro |
 | In-band peaking | 0 dB | at most 2 dB | bandwidth bench, extracted macro |
 | Estimated DSB NF, 10 MHz IF | 3.95 dB | at most 6.5 dB | noise bench, extracted TIA |
