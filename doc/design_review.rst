@@ -813,7 +813,14 @@ tests (56 s) are outside the table. Whole-receiver mismatch samples, corner
 crossings, the start-up matrix, two-tone IIP3 and the sweeps run outside CI,
 in their make targets.
 
-That is 13% above the 150 CPU-minutes that case B3 set, and not met. Against
+A second run at the end, on commit fc7fdae (the same benches and circuits;
+only the wire-load script, its tests and the documents differ), was also
+green on every configuration but took 42 min 47 s and 258.7 CPU-minutes,
+every bench about 1.5 times slower alike (model 50.5, conversion 40.6 and
+mismatch 33.8 run-minutes), which points at the machine rather than the
+project; the table keeps the first run.
+
+The first run is 13% above the 150 CPU-minutes that case B3 set, and not met. Against
 the last run with only the TIA drawn (166.1 run-minutes), the benches now
 simulate the drawn leaves' extractions and one flat extraction of the whole
 macro. The short mismatch bench, which holds the bias block, both TIAs, the
