@@ -20,6 +20,7 @@ cl_n     out_n    vss      0.5p
 
 * ---- cancellation on -------------------------------------------------------
 op
+source $ROOT/benches/source_290k.ctl
 noise v(out_p,out_n) vsig_p dec 10 1meg 100meg 1
 
 * ---- cancellation off ------------------------------------------------------

@@ -18,6 +18,7 @@ cl_n     out_n    vss      0.5p
 
 .control
 op
+source $ROOT/benches/source_290k.ctl
 noise v(out_p,out_n) vsig_p lin 1 10meg 10meg 1
 setplot noise1
 let out_total  = onoise_spectrum^2
