@@ -341,8 +341,10 @@ each corner. All figures are from the final CI run of
 of the drawn macro wherever a bench holds the receiver, and on the drawn
 leaves' own extractions where it holds a leaf alone (noise, stability, strong
 signal, mismatch and the model's block runs). values.csv labels these rows as
-met on the extraction. Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml. The
-last column is the smallest distance to the limit over the corners and LOs.
+met on the extraction, all but low_if_nf_mismatch, which misses at ss_hot.
+Rows marked "own row" are the project's own, kept in signoff/devmfrx.toml.
+The last column is the smallest distance to the limit over the corners and
+LOs.
 The mismatch rows run 40 samples with fixed seeds.
 
 .. list-table::
@@ -399,19 +401,19 @@ The mismatch rows run 40 samples with fixed seeds.
      - at most 2
      - 2.00
    * - Estimated DSB NF, 10 MHz IF (dB)
-     - 3.95
-     - 4.86
-     - 3.61
-     - 3.08
+     - 4.15
+     - 5.10
+     - 3.80
+     - 3.23
      - at most 6.5
-     - 1.64
+     - 1.40
    * - Estimated DSB NF, 1 MHz IF (dB)
-     - 5.20
-     - 6.20
-     - 4.83
-     - 4.27
+     - 5.44
+     - 6.47
+     - 5.07
+     - 4.48
      - at most 6.5 (own row)
-     - 0.30
+     - 0.03
    * - Mismatch samples with NF at most 7 dB
      - 40 of 40
      - 40 of 40
@@ -421,18 +423,18 @@ The mismatch rows run 40 samples with fixed seeds.
      - 5 points
    * - Mismatch samples with NF at 1 MHz IF at most 6.5 dB
      - 40 of 40
-     - 40 of 40
+     - 21 of 40
      - 40 of 40
      - 40 of 40
      - at least 95% (own row)
-     - 5 points
+     - missed by 42.5 points at ss_hot
    * - NF rise with nc_en low (dB)
-     - 4.57
-     - 5.10
-     - 4.07
-     - 3.91
+     - 4.69
+     - 5.20
+     - 4.19
+     - 4.05
      - at least 2 (tt)
-     - 2.57
+     - 2.69
    * - Image rejection with perfect matching, 1 GHz LO (dB)
      - 87.0
      - 85.5
@@ -646,7 +648,10 @@ drawn macro, as schematic / extracted. The schematic figures are from
 estimated wire loads of benches/wire_loads.inc), and the extracted ones from
 the final CI run, where every bench that holds the receiver simulates the
 flat extraction of the macro and the noise and stability benches the drawn
-TIA and bias block. Both are on the same netlists.
+TIA and bias block. Both are on the same netlists. The schematic NF rows
+come from the noise bench of ``make schematic-run`` run alone
+(``signoff sim signoff/devmfrx.toml noise`` with the same flags, nominal
+devices), with the source at 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -698,15 +703,15 @@ TIA and bias block. Both are on the same netlists.
      - 163.1 / 133.5
      - 180.1 / 150.2
    * - NF, 10 MHz IF (dB)
-     - 3.95 / 3.95
-     - 4.84 / 4.86
-     - 3.60 / 3.61
-     - 3.08 / 3.08
+     - 4.15 / 4.15
+     - 5.08 / 5.10
+     - 3.78 / 3.80
+     - 3.24 / 3.23
    * - NF, 1 MHz IF (dB)
-     - 5.22 / 5.20
-     - 6.23 / 6.20
-     - 4.82 / 4.83
-     - 4.29 / 4.27
+     - 5.47 / 5.44
+     - 6.504 / 6.47
+     - 5.05 / 5.07
+     - 4.51 / 4.48
    * - Neutralising loop margin, worse of NC on and off (dB)
      - 10.20 / 10.64
      - 12.21 / 12.63
@@ -738,7 +743,9 @@ which the resized LO buffers drive (design review, D6), and the larger gate
 and route capacitance adds 1.0 to 1.9 mW of power. Nominal image rejection is
 lower at the cold corners because the drawn mixer is not an exact mirror
 image (Section 5.4); mismatch sets the receiver's image rejection in either
-case (Section 5.3).
+case (Section 5.3). On the schematics the 1 MHz NF at ss_hot is 6.504 dB,
+0.004 dB above the 6.5 dB of the project's row low_if_nf, which is judged on
+the drawn TIA and bias block (6.47 dB, met).
 
 5.3 Mismatch: image rejection and output offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -916,7 +923,11 @@ The noise figure is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The noise bench drives the
 TIA from the mixer's on-state equivalent source at each input (4 R_s at 290 K
 in series with four switch transistors of the mixer's own size, with C_N) and
-runs .noise at 1 and 10 MHz. The DSB figure is
+runs .noise at 1 and 10 MHz. The source resistors are held at 290 K at every
+corner: after the first operating point, benches/source_290k.ctl sets their
+dtemp to 16.85 C less the circuit temperature, and a known-answer test reads
+each resistor alone by .noise at 27, 85 and -40 C as 290.0 K
+(tests/test_noise_source.py). The DSB figure is
 10 log10(F_bb) + 10 log10(pi^2/8), the second term being the harmonic-folding
 excess of an ideal 25% mixer (0.91 dB). It assumes ideal commutation, so it
 cannot see LO gaps or overlap. The conversion bench prints both: the switches
@@ -927,7 +938,8 @@ resistors, so they run on the extracted TIA as on the schematic.
 
 The shares of the output noise at 10 MHz with nc_en high are listed below.
 They are read by the schematic's device names, which extraction renumbers, so
-they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
+they come from ``make noise-shares`` on the schematic, with the source at
+290 K (sweeps/noise_shares.txt).
 
 .. list-table::
    :header-rows: 1
@@ -936,20 +948,20 @@ they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
      - tt
      - ss_hot
    * - Source (4 R_s)
-     - 0.50
-     - 0.40
+     - 0.47
+     - 0.38
    * - Switch on-resistance
-     - 0.08
+     - 0.09
      - 0.12
    * - Auxiliary pair
-     - 0.21
+     - 0.22
      - 0.25
    * - Mirror M3, M4
-     - 0.10
      - 0.11
+     - 0.12
    * - DC sink
      - 0.05
-     - 0.06
+     - 0.07
    * - Output sink and CM sense
      - 0.04
      - 0.04
@@ -957,33 +969,37 @@ they come from ``make noise-shares`` on the schematic (sweeps/noise_shares.txt).
      - 0.02
      - 0.01
    * - Gate resistors R_g
-     - 0.001
+     - 0.002
      - 0.002
 
 .. figure:: noise_shares.png
 
    Shares of the output noise at 10 MHz by device group at the four corners
-   (``make noise-shares``, schematic, run before the leaves were drawn; made
-   by ``make plots``).
+   (``make noise-shares``, schematic, source at 290 K; drawn by
+   doc/plot_figures.py, which ``make plots`` runs).
 
 The auxiliary path is AC coupled, with a high-pass corner near 4 kHz set by
 R_g and C_c with the gate's own capacitance. The lowest IF given for this
 receiver is 1 MHz. There the gain is within 0.03 dB of its 10 MHz value, and
-the estimated NF is 5.20 dB at tt and 6.21 dB at ss_hot (rows low_if_droop
-and low_if_nf, extracted TIA). Below 10 MHz the gate resistors' noise referred
-to the baseband node rises as 1/f^2 and falls as 1/(R_g C_c^2), which is why
-R_g is 3.6 and 2.6 Mohm. With the first-cut 0.45 and 0.33 Mohm the NF at 1 MHz
-was 9.15 dB at ss_hot. The four gate resistors of a TIA hold 12.4 mm of
-res_high_po 0.35 um wide, drawn as four meanders under the capacitor field.
+the estimated NF is 5.44 dB at tt and 6.47 dB at ss_hot (rows low_if_droop
+and low_if_nf, extracted TIA and bias block). Below 10 MHz the gate resistors'
+noise referred to the baseband node rises as 1/f^2 and falls as
+1/(R_g C_c^2), which is why R_g is 3.6 and 2.6 Mohm; eight times less R_g put
+the 1 MHz NF far above the limit (Design failures, Section 3). The four gate
+resistors of a TIA hold 12.4 mm of res_high_po 0.35 um wide, drawn as four
+meanders under the capacitor field.
 The offset servo's loop, with its gain of 11 to 21 below the R_g C_c pole,
 adds a high-pass at 60 to 71 kHz (an AC run of the TIA alone, with no peaking
 above it), which leaves 1 MHz untouched. The bypass switches add nothing
-measurable when off: removing them moves the 1 MHz NF by 0.0005 dB at tt and
-ss_hot (schematic).
+measurable when off: removing them moves the 1 MHz NF by 0.0003 dB at tt and
+0.0005 dB at ss_hot (noise bench, schematic, nominal devices).
 
-The low-IF rows are nominal, and the row low_if_nf_mismatch holds the 1 MHz
-NF to 6.5 dB in 95% of 40 mismatch samples at every corner. The noise bench's
-40 mismatch samples at each corner (extracted TIA) are listed below.
+The row low_if_nf holds the nominal 1 MHz NF to 6.5 dB, and the row
+low_if_nf_mismatch asks that 95% of 40 mismatch samples at each corner be at
+most 6.5 dB. low_if_nf_mismatch fails at ss_hot: 21 of 40 samples are at most
+6.5 dB and the worst is 6.61 dB. It is listed in signoff/pending. At tt,
+ss_cold and ff_cold every sample meets it. The noise bench's 40 mismatch
+samples at each corner (extracted TIA and bias block) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -992,44 +1008,48 @@ NF to 6.5 dB in 95% of 40 mismatch samples at every corner. The noise bench's
      - Worst 1 MHz NF (dB)
      - Samples above 6.5 dB
    * - tt
-     - 5.42
+     - 5.62
      - 0 of 40
    * - ss_hot
-     - 6.40
-     - 0 of 40
+     - 6.61
+     - 19 of 40
    * - ss_cold
-     - 5.22
+     - 5.31
      - 0 of 40
    * - ff_cold
-     - 4.54
+     - 4.71
      - 0 of 40
 
-With the first CG gate filter (10 kohm with 1.8 pF, a corner near 8.8 MHz)
-the same bench gave 6.74, 7.09, 7.58 and 6.95 dB, and 1, 5, 2 and 1 samples
-above 6.5 dB. The excess was flicker noise of the bias block's reference
-mirror (MN0) and CG master (MN1B), common to both halves, which reached both
-M1 gates and which mismatch turned in part into differential output. The
-0.36 Mohm filter stops it. It slows the CG bias at power-up, which once held
-the outputs low at ss_cold (design review, cases V9 and V10) and no longer
-does, since the servo's catch pair keeps the M2P bias when the outputs fall
-(Section 7).
+At ss_hot the nominal 1 MHz NF is 6.47 dB, 0.03 dB inside the limit, and the
+samples spread about it with a sigma of 0.063 dB (6.37 to 6.61 dB), so about
+half of them lie above 6.5 dB. With the first CG gate filter (10 kohm with
+1.8 pF, a corner near 8.8 MHz) the worst samples lay above 6.5 dB at every
+corner (Design failures, Section 3). The excess was flicker noise of the bias
+block's reference mirror (MN0) and CG master (MN1B), common to both halves,
+which reached both M1 gates and which mismatch turned in part into
+differential output. With the 0.36 Mohm filter the samples' sigma is 0.06 to
+0.10 dB at the four corners. The filter slows the CG bias at power-up, which
+once held the outputs low at ss_cold (design review, cases V9 and V10) and no
+longer does, since the servo's catch pair keeps the M2P bias when the outputs
+fall (Section 7).
 
 The estimated NF against IF is plotted below with cancellation on and off
 (``make nf-sweep``, the noise bench's source and formula at 10 points per
-decade, extracted TIA). Its 10 MHz points equal the noise bench's nf_db at
-every corner. With cancellation on the NF is lowest near 10 to 16 MHz (3.06
-to 4.87 dB) and rises to 4.23 to 7.16 dB at 100 MHz, as the auxiliary path's
-gain rolls off. At ss_hot it passes 6.5 dB between 79 and 100 MHz. The NF rows
-are held at 10 MHz and at 1 MHz, so the figure above 79 MHz at ss_hot is
-information only. With cancellation off the NF is 7.0 to 10.0 dB at 10 MHz.
+decade, extracted TIA and bias block, source at 290 K). Its 10 MHz points
+equal the noise bench's nf_db at every corner. With cancellation on the NF is
+lowest near 12.6 to 15.8 MHz (3.21 to 5.09 dB) and rises to 4.44 to 7.45 dB
+at 100 MHz, as the auxiliary path's gain rolls off. At ss_hot it passes
+6.5 dB between 63 and 79 MHz (6.13 and 6.69 dB). The NF rows are held at
+10 MHz and at 1 MHz, so the figure above 63 MHz at ss_hot is information
+only. With cancellation off the NF is 7.3 to 10.3 dB at 10 MHz.
 The offset servo's devices take under 0.0001 of the output noise at 10 MHz
 (sweeps/noise_shares.txt, the rest of the shares).
 
 .. figure:: nf_vs_if.png
 
    Estimated DSB NF against IF, cancellation on (solid) and off (dashed), at
-   the four corners (``make nf-sweep``, extracted TIA, run before the leaves
-   were drawn; made by ``make plots``). The dotted grey line is the 6.5 dB limit at 10 MHz.
+   the four corners (``make nf-sweep``, extracted TIA and bias block, source
+   at 290 K; drawn by doc/plot_figures.py, which ``make plots`` runs). The dotted grey line is the 6.5 dB limit at 10 MHz.
 
 7. Stability and start-up
 -------------------------
@@ -1481,14 +1501,14 @@ figures carry that small excess.
 
 Each block's shortest benches were run once, outside CI, at the crossings
 that the supply and temperature ranges allow and the locked corners do not
-cover (``make crossings``, sweeps/crossings.txt, schematic, last run before
-the leaves were drawn): ff at 1.62 V and
+cover (``make crossings``, sweeps/crossings.txt, on the schematics with the
+estimated wire loads and the noise source at 290 K): ff at 1.62 V and
 85 C with low passives, ss at 1.98 V and -40 C with high passives, sf and fs at
 1.8 V and -40, 27 and 85 C, and tt with passives high and low. Conversion at
 both LOs, stability, noise, the start-up bench in its three cases (200 ns
 power-up, 200 us ramp, ibias 50 us late), the enable edge, the three
-supply-loss cases and the supply step meet every row there. The least
-margins are listed below.
+supply-loss cases and the supply step meet every row there; the sampled rows
+are not run at the crossings. The least margins are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1497,46 +1517,46 @@ margins are listed below.
      - Worst at a crossing
      - Where
    * - Conversion gain (dB)
-     - 31.04
+     - 31.15
      - ff, 1.62 V, 85 C, 0.5 GHz
    * - S11 (dB)
-     - -10.39
+     - -10.53
      - ff, 1.62 V, 85 C, 0.5 GHz
    * - Estimated NF, 10 MHz and 1 MHz IF (dB)
-     - 4.57 and 5.90
+     - 4.79 and 6.15
      - ff, 1.62 V, 85 C
    * - Neutralising loop margin (dB)
-     - 7.96
+     - 7.97
      - ss, 1.98 V, -40 C
    * - CMFB phase margin (deg)
      - 53.2
      - fs, -40 C
    * - Switch conduction and overlap (%)
-     - 24.1 and 0.38
-     - ff 1.62 V 85 C, and sf -40 C, 1 GHz
+     - 23.9 and 0.78
+     - fs 85 C, and sf -40 C, 1 GHz
    * - Settling (ready) time after power-up and a supply loss (us)
-     - 21.23 and 20.98
-     - tt with high passives
+     - 17.93 and 18.83
+     - tt with high passives, and fs at 85 C
    * - Settling (ready) time after nc_en rises (us)
-     - 14.56
+     - 16.69
      - sf, 27 C
    * - End of the power-up bypass (us)
-     - 7.22 to 21.41
+     - 10.47 to 18.11
      - tt with low to tt with high passives
    * - Ready time after a 200 us ramp and after ibias 50 us late (us)
-     - 21.05 and 16.66
-     - fs, 85 C
+     - 19.82 and 13.78
+     - fs at 27 C, and fs at 85 C
    * - Ready time after the 0.18 V step and the step back (us)
-     - 17.41 and 14.26
+     - 18.99 and 17.92
      - fs at -40 C, and fs at 27 C
    * - Emission at 4 f_lo (dBm)
-     - -37.6
-     - ff, 1.62 V, 85 C, 1 GHz
+     - -36.7
+     - fs, 85 C, 1 GHz
    * - Ripple at f_lo, differential (mV peak)
      - 90.4
      - tt with low passives, 0.5 GHz
 
-The power-up bypass is longest with high passives (21.41 us, against the
+The power-up bypass is longest with high passives (18.11 us, against the
 25 us limit of power_up_bypass). The movement detector's copy time constant
 scales with the res_high_po resistance and the MIM capacitance, and the
 timer's on-time with the MIM capacitance.
@@ -1898,14 +1918,16 @@ listed below.
        TIAs left out
      - LVS of the macro (signoff/devmfrx_top.toml)
 
-Nothing is listed in signoff/pending. The following are not covered. The NF
-is an estimate (Section 6) and is held only at 1 and 10 MHz. Image
+signoff/pending lists one row, low_if_nf_mismatch, which fails at ss_hot
+(21 of 40 samples at most 6.5 dB at 1 MHz, against 95%; Section 6); the
+sign-off of the receiver is therefore SIGNOFF OPEN. The following are not
+covered. The NF is an estimate (Section 6) and is held only at 1 and 10 MHz. Image
 rejection, the output offsets and the bypass's state under mismatch are held
 on the short mismatch bench at tt and 1 GHz alone; whole-receiver samples run
 outside CI (``make mismatch``, Section 5.3), and were last run before the
 start-up repairs of Section 7 and before the macro was drawn. The start-up
-matrix and the corner crossings run on the schematics outside CI and were
-last run before the macro was drawn. Supply ramps slower than the movement
+matrix and the corner crossings run on the schematics outside CI; the matrix
+was last run before the macro was drawn. Supply ramps slower than the movement
 detector's threshold (about 1.7 ms for 1.8 V) were not run. IIP3 on
 transistors is run at tt and 1 GHz only, outside CI. Antenna rules and the
 current density of the macro's wires are not checked. The model covers the

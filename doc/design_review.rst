@@ -699,7 +699,7 @@ Magic script with a configuration of its own, and a top-level script
 ``devmfrx``. Every locked row that instantiates the receiver now runs on one
 flat extraction of the macro, with every inter-block wire drawn. B1 comes
 from the review of the plan. The other cases were found while drawing and on
-the first runs of the macro, at the four locked corners with
+the first runs of the macro (D10 later), at the four locked corners with
 ``signoff sim signoff/devmfrx.toml BENCH`` on the extracted macro.
 
 .. list-table::
@@ -797,6 +797,12 @@ the first runs of the macro, at the four locked corners with
        the whole-receiver samples), so a radio filters it alike.
      - Conversion bench printout (datasheet, Section 5.4); whole-receiver
        samples on the macro not run.
+   * - D10
+     - The noise benches' source sat at 317 K, not 290 K; every NF above
+       read 0.15 to 0.27 dB low.
+     - medium
+     - Source set to 290 K by dtemp (benches/source_290k.ctl).
+     - Known-answer test; low_if_nf_mismatch now misses at ss_hot (21 of 40).
 
 CI cost by configuration and bench
 ----------------------------------

@@ -135,8 +135,8 @@ settle. Both were withdrawn at first, and the servo's start-up state became a
 case of the design review (V10). A catch pair on the servo's tail, with its
 gates on vref, now keeps 20 uA in each bias when the outputs fall, so the
 biases move by 2.1 mV at most. With it the 0.36 Mohm filter is back in the
-TIA, the worst 1 MHz NF under mismatch is 6.35 dB (ss_hot, extracted) and
-start-up settles in 4.52 us at worst.
+TIA, the worst 1 MHz NF under mismatch was 6.35 dB (ss_hot, extracted) and
+start-up settled in 4.52 us at worst.
 
 **Bypass switch without gate drive.** The R_g bypass switches were nfet_01v8
 of W 1 um. At ss_cold their source sits at 0.77 V and their gate at 1.62 V,
@@ -317,6 +317,20 @@ gates.
 made a late reference a copy of the supply ramp delayed by t_ref. With a
 1 ms ramp the reference then never came within 1% inside the record, so the
 ready time was undecided. A late reference now rises in 200 ns.
+
+**Noise source at 317 K.** The source resistors of the noise benches carried
+temp=16.85 so that their noise would be at 290 K, but ngspice 45 takes a
+resistor's instance temp= as 300.15 K plus its value in .noise, so the source
+sat at 317 K at every corner. The NF divides by the source's own noise, so
+its reference was 9.3% too large and every estimated NF read 0.15 to 0.27 dB
+low: the worst 10 MHz NF read 4.86 dB where it is 5.10 dB (ss_hot), and the
+project's low-IF mismatch row, shown met with 40 of 40 samples, fails at
+ss_hot with 21 of 40. Nothing saw it, because the same wrong noise was both
+the reference and part of the total. The resistors now carry no temp=;
+benches/source_290k.ctl sets their dtemp from the circuit temperature after
+the first operating point, and a known-answer test reads each resistor alone
+at 27, 85 and -40 C as 290.0 K. Every NF figure in the earlier entries of
+this file was read with the source at 317 K.
 
 8. Real-number model
 --------------------

@@ -49,10 +49,10 @@ The datasheet gives every corner.
 | RF pin emission at f_lo, 1 GHz LO | -75.2 dBm with nominal devices; under mismatch median -61.6 dBm, worst -55.9 dBm, 24 samples | none | conversion bench, extracted macro; `make mismatch`, conversion bench, extracted TIA, before the start-up repairs and the macro |
 | IF bandwidth, 1 GHz LO | 135.1 MHz | at least 50 MHz | bandwidth bench, extracted macro |
 | In-band peaking | 0 dB | at most 2 dB | bandwidth bench, extracted macro |
-| Estimated DSB NF, 10 MHz IF | 3.95 dB | at most 6.5 dB | noise bench, extracted TIA |
-| Estimated DSB NF, 1 MHz IF | 5.20 dB | at most 6.5 dB (own row) | noise bench, extracted TIA |
-| Estimated DSB NF, 1 MHz IF, under mismatch | worst 5.36 dB (6.33 dB at ss_hot), 40 of 40 samples at most 6.5 dB at every corner | at most 6.5 dB in 95% (own row) | noise bench, extracted TIA |
-| NF rise with nc_en low | 4.57 dB | at least 2 dB | noise bench, extracted TIA |
+| Estimated DSB NF, 10 MHz IF | 4.15 dB (5.10 dB at ss_hot) | at most 6.5 dB | noise bench, extracted TIA and bias block |
+| Estimated DSB NF, 1 MHz IF | 5.44 dB (6.47 dB at ss_hot) | at most 6.5 dB (own row) | noise bench, extracted TIA and bias block |
+| Estimated DSB NF, 1 MHz IF, under mismatch | worst 5.62 dB, 40 of 40 samples at most 6.5 dB; fails at ss_hot: worst 6.61 dB, 21 of 40 samples at most 6.5 dB | at most 6.5 dB in 95% (own row) | noise bench, extracted TIA and bias block |
+| NF rise with nc_en low | 4.69 dB | at least 2 dB | noise bench, extracted TIA and bias block |
 | Neutralising loop margin (NC on, off) | 10.64, 16.22 dB | at least 6 dB | stability bench, extracted TIA and bias block |
 | CMFB phase margin (NC on, off) | 85.0, 53.7 deg | at least 45 deg | stability bench, extracted TIA and bias block |
 | Operating point within 2% after power-up | 3.63 us | at most 30 us | startup bench, extracted macro |
@@ -124,8 +124,9 @@ make check
 `signoff` judges what the project builds, and only the last line SIGNOFF PASS
 is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row and part of the specification not met
-or not built yet; it is empty now. `make crossings`, `make startup-matrix`,
-`make schematic-run`, `make wire-loads`, `make mismatch`, `make noise-shares`, `make nf-sweep`,
+or not built yet; it now holds one row, low_if_nf_mismatch, which fails at
+ss_hot (datasheet, Section 6), so the receiver's sign-off ends SIGNOFF OPEN.
+`make crossings`, `make startup-matrix`, `make schematic-run`, `make wire-loads`, `make mismatch`, `make noise-shares`, `make nf-sweep`,
 `make iip3`, `make ntr-sweep`, `make layout-png`, `make model-lint` and
 `make plots` are longer or optional runs outside CI; their results are
 recorded in sweeps/ and doc/. `make plots`
