@@ -25,20 +25,17 @@ CORNER_TEMPS = {"tt": 27, "ss_hot": 85, "ss_cold": -40}
 
 
 def source_lines(text):
-    """Return the rs_p and rs_n lines of a source file, and their resistance."""
+    """Return the rs_p and rs_n lines of a source file, each with its resistance."""
     lines = {}
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] in ("rs_p", "rs_n"):
             if fields[0] in lines:
                 raise ValueError(f"{fields[0]} is given twice")
-            lines[fields[0]] = line
+            lines[fields[0]] = (line, float(fields[3]))
     if set(lines) != {"rs_p", "rs_n"}:
         raise ValueError("the source must hold rs_p and rs_n")
-    values = {float(line.split()[3]) for line in lines.values()}
-    if len(values) != 1:
-        raise ValueError("rs_p and rs_n differ")
-    return [lines["rs_p"], lines["rs_n"]], values.pop()
+    return lines
 
 
 def control_before_noise(text):
@@ -58,7 +55,7 @@ def source_kelvin(folder, source_text, control, temp):
     """Noise temperatures of rs_p and rs_n read alone by .noise at a circuit temperature."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is missing")
-    lines, ohms = source_lines(source_text)
+    lines = source_lines(source_text)
     # Only op and the source's own control lines reach this deck.
     kept = [line for line in control
             if line.strip() == "op" or re.match(r"\s*source \$ROOT/benches/\S+\.ctl\s*$", line)]
@@ -67,14 +64,14 @@ def source_kelvin(folder, source_text, control, temp):
         "* the noise bench's source resistors alone",
         "vsig_p   sig_p    0        dc 0 ac 1",
         "vsig_n   sig_n    0        dc 0 ac 1",
-        *lines,
+        *(line for line, _ in lines.values()),
         f".temp {temp}",
         ".control",
         *kept,
         "noise v(src_p,src_n) vsig_p lin 1 1meg 1meg 1",
         "setplot noise1",
-        f"let kelvin_p = onoise_rs_p^2 / (4 * {BOLTZMANN} * {ohms})",
-        f"let kelvin_n = onoise_rs_n^2 / (4 * {BOLTZMANN} * {ohms})",
+        f"let kelvin_p = onoise_rs_p^2 / (4 * {BOLTZMANN} * {lines['rs_p'][1]})",
+        f"let kelvin_n = onoise_rs_n^2 / (4 * {BOLTZMANN} * {lines['rs_n'][1]})",
         "echo kelvin_p = $&kelvin_p",
         "echo kelvin_n = $&kelvin_n",
         ".endc",
@@ -121,8 +118,8 @@ def test_reading_follows_the_circuit_temperature(tmp_path):
 
 
 def test_reading_tells_the_two_resistors_apart(tmp_path):
-    # rs_n is 900 K above the circuit, rs_p at it.
-    text = "rs_p sig_p src_p 200\nrs_n sig_n src_n 200 dtemp=900\n"
+    # rs_n is 900 K above the circuit and half the resistance, rs_p at it.
+    text = "rs_p sig_p src_p 200\nrs_n sig_n src_n 100 dtemp=900\n"
     kelvin_p, kelvin_n = source_kelvin(tmp_path, text, ["op"], 27)
     assert kelvin_p == pytest.approx(27 + KELVIN, rel=0.002)
     assert kelvin_n == pytest.approx(927 + KELVIN, rel=0.002)
@@ -133,9 +130,9 @@ def test_missing_resistor_fails():
         source_lines("rs_p sig_p src_p 200\n")
 
 
-def test_unequal_resistors_fail():
+def test_repeated_resistor_fails():
     with pytest.raises(ValueError):
-        source_lines("rs_p sig_p src_p 200\nrs_n sig_n src_n 100\n")
+        source_lines("rs_p sig_p src_p 200\nrs_n sig_n src_n 200\nrs_p a b 200\n")
 
 
 def test_deck_without_noise_fails():
