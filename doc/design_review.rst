@@ -807,26 +807,30 @@ the first runs of the macro (D10 later), at the four locked corners with
 CI cost by configuration and bench
 ----------------------------------
 
-The table below is the one that the final CI run printed at its end
-(``.ci/run`` in a fresh clone of commit 8abc94e with an empty HOME, 8 cores,
+The table below is the one that the last CI run printed at its end
+(``.ci/run`` in a fresh clone of commit 607f8de with an empty HOME, 8 cores,
 nothing else running; ``sweeps/cpu_table.py`` over signoff's run folders,
 build/signoff/NAME). A run is one tool invocation: an ngspice deck and its
 post script count as two, and a planted fault counts the runs of its nested
 sign-off. Run-minutes are each run's time from its command file to the last
-write of its log, and every run is single-threaded. The run took 28 min 28 s
-and 169.6 CPU-minutes of user time; the netlist builds, the layouts and the
-tests (56 s) are outside the table. Whole-receiver mismatch samples, corner
-crossings, the start-up matrix, two-tone IIP3 and the sweeps run outside CI,
-in their make targets.
+write of its log, and every run is single-threaded. The run took 36 min 54 s
+and 225.8 CPU-minutes of user time (``time bash .ci/run``); the netlist
+builds, the layouts and the tests are outside the table. Whole-receiver
+mismatch samples, corner crossings, the start-up matrix, two-tone IIP3 and
+the sweeps run outside CI, in their make targets.
 
-A second run at the end, on commit fc7fdae (the same benches and circuits;
-only the wire-load script, its tests and the documents differ), was also
-green on every configuration but took 42 min 47 s and 258.7 CPU-minutes,
-every bench about 1.5 times slower alike (model 50.5, conversion 40.6 and
-mismatch 33.8 run-minutes), which points at the machine rather than the
-project; the table keeps the first run.
+The same circuits ran twice before: on commit 8abc94e in 28 min 28 s and
+169.6 CPU-minutes (170.6 run-minutes: conversion 31.0, model 33.1,
+bandwidth 23.8, mismatch 19.5), and on commit fc7fdae in 42 min 47 s and
+258.7 CPU-minutes. The only bench change since is the noise decks' source
+at 290 K, a few control lines before their first analysis (noise 13.2
+against 12.1 run-minutes). The other benches, with no change to their
+decks or circuits, ran 1.0 to 1.7 times longer than on 8abc94e (conversion
+44.6, model 41.0, bandwidth 35.7, mismatch 25.0 run-minutes), which points
+at the machine rather than the project.
 
-The first run is 13% above the 150 CPU-minutes that case B3 set, and not met. Against
+The 150 CPU-minutes that case B3 set are not met: 225.8 in this run and
+169.6 in the fastest of the three. Against
 the last run with only the TIA drawn (166.1 run-minutes), the benches now
 simulate the drawn leaves' extractions and one flat extraction of the whole
 macro. The short mismatch bench, which holds the bias block, both TIAs, the
@@ -852,69 +856,69 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
      - Runs
      - Run-minutes
    * - devmfrx
-     - spec/model
-     - 8
-     - 33.1
-   * - devmfrx
      - spec/conversion
      - 16
-     - 31.0
+     - 44.6
+   * - devmfrx
+     - spec/model
+     - 8
+     - 41.0
    * - devmfrx
      - spec/bandwidth
      - 8
-     - 23.8
+     - 35.7
    * - devmfrx
      - spec/mismatch
      - 80
-     - 19.5
-   * - devmfrx
-     - spec/noise
-     - 164
-     - 12.1
+     - 25.0
    * - devmfrx
      - spec/supply_loss
      - 24
-     - 9.3
+     - 13.4
+   * - devmfrx
+     - spec/noise
+     - 164
+     - 13.2
    * - devmfrx
      - spec/startup
      - 24
-     - 8.0
+     - 11.4
    * - devmfrx
      - spec/model_fit
      - 8
-     - 5.7
-   * - devmfrx
-     - spec/strong_signal
-     - 8
-     - 5.1
-   * - devmfrx
-     - faults/narrow_switches
-     - 18
-     - 4.5
+     - 6.8
    * - devmfrx
      - faults/swapped_lo_phases
      - 5
+     - 5.9
+   * - devmfrx
+     - faults/narrow_switches
+     - 18
+     - 5.2
+   * - devmfrx
+     - spec/strong_signal
+     - 8
+     - 5.2
+   * - devmfrx
+     - faults/one_sided_snap
+     - 12
+     - 4.9
+   * - devmfrx
+     - spec/enable_edge
+     - 8
      - 4.2
    * - devmfrx
      - spec/supply_step
      - 8
-     - 3.0
-   * - devmfrx
-     - spec/enable_edge
-     - 8
-     - 2.9
-   * - devmfrx
-     - faults/one_sided_snap
-     - 12
-     - 2.9
+     - 3.5
    * - devmfrx
      - spec/stability
      - 8
-     - 0.6
+     - 0.8
    * - devmfrx
      - cells
      - 10
-     - 0.3
+     - 0.4
    * - devmfrx_bias
      - spec/bias_alone
      - 4
@@ -922,7 +926,7 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
    * - devmfrx_bias
      - drc
      - 2
-     - 0.1
+     - 0.2
    * - devmfrx_bias
      - cells
      - 2
@@ -934,7 +938,7 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
    * - devmfrx_lo_buffer
      - spec/lo_buffer
      - 8
-     - 0.0
+     - 0.1
    * - devmfrx_lo_buffer
      - cells
      - 2
@@ -942,7 +946,7 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
    * - devmfrx_mixer
      - drc
      - 2
-     - 0.4
+     - 0.5
    * - devmfrx_mixer
      - cells
      - 2
@@ -954,15 +958,15 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
    * - devmfrx_tia
      - spec/output_release
      - 8
-     - 0.8
-   * - devmfrx_tia
-     - faults/open_mirror_drain
-     - 3
-     - 0.3
+     - 0.9
    * - devmfrx_tia
      - drc
      - 2
-     - 0.3
+     - 0.4
+   * - devmfrx_tia
+     - faults/open_mirror_drain
+     - 3
+     - 0.4
    * - devmfrx_tia
      - spec/stability
      - 8
@@ -970,7 +974,7 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
    * - devmfrx_tia
      - cells
      - 2
-     - 0.0
+     - 0.1
    * - devmfrx_tia
      - spec/coupling
      - 4
@@ -978,7 +982,7 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
    * - devmfrx_top
      - drc
      - 2
-     - 1.3
+     - 1.5
    * - devmfrx_top
      - faults/open_bias_row
      - 3
@@ -994,4 +998,6 @@ at ss_cold); both were kept, since the receiver's S11 margin at ss_hot is 0.68 d
    * - all
      - every tool run
      - 475
-     - 170.6
+     - 226.7
+
+
